@@ -1,0 +1,59 @@
+* rp_ring: one slice of the ring array, a starved nand and two starved inverters with a restoring buffer
+.subckt rp_ring vdda vss vbn vbp en ro
+
+* enable inverter
+xnenb enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* stage 1, starved nand
+* starving pair at 0.5/0.5 matches the mirror diodes, gm/id near 20 at 0.25 uA, and its small area is the entropy
+xps1 sp1 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xpa1 n1 en sp1 vdda sg13_lv_pmos w=0.15u l=0.13u
+xpb1 n1 n3 sp1 vdda sg13_lv_pmos w=0.15u l=0.13u
+xna1 n1 n3 nx1 vss sg13_lv_nmos w=0.15u l=0.13u
+xnb1 nx1 en sn1 vss sg13_lv_nmos w=0.15u l=0.13u
+xns1 sn1 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* stage 2
+xps2 sp2 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xp2 n2 n1 sp2 vdda sg13_lv_pmos w=0.15u l=0.13u
+xn2 n2 n1 sn2 vss sg13_lv_nmos w=0.15u l=0.13u
+xns2 sn2 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* stage 3
+xps3 sp3 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xp3 n3 n2 sp3 vdda sg13_lv_pmos w=0.15u l=0.13u
+xn3 n3 n2 sn3 vss sg13_lv_nmos w=0.15u l=0.13u
+xns3 sn3 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* buffer, starved first stage
+xpsb spb vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xpb mid n1 spb vdda sg13_lv_pmos w=0.15u l=0.13u
+xnb mid n1 snb vss sg13_lv_nmos w=0.15u l=0.13u
+xnsb snb vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* buffer, output inverter
+xpo ro mid vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xno ro mid vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* disable clamps, each node parked at the level the stopped ring holds
+xcc1 n1 en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xcc2 n2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcc3 n3 en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xccm mid enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcco ro en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+
+* node loads
+* the starving nodes carry about as much capacitance as the ring nodes, and without
+* this load the ring settles at mid-rail instead of oscillating, so each ring node gets
+* the smallest mim plate the rules allow (1.14 x 1.15 um, about 2.1 fF)
+xcl1 n1 vss cap_cmim w=1.14u l=1.15u
+xcl2 n2 vss cap_cmim w=1.14u l=1.15u
+xcl3 n3 vss cap_cmim w=1.14u l=1.15u
+
+* wire estimates
+cw1 n1 vss 0.3f
+cw2 n2 vss 0.3f
+cw3 n3 vss 0.3f
+cwm mid vss 0.2f
+.ends rp_ring

@@ -1,0 +1,237 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+F_LOW = 20e6
+DT = 0.1e-9
+
+
+# synthetic waveforms
+
+def clipped_sine(t, f, phase=0.4):
+    return np.clip(VDD / 2 + 2 * VDD * np.sin(2 * np.pi * f * t + phase), 0, VDD)
+
+
+def rises_from(first, frequencies):
+    return first + np.concatenate([[0], np.cumsum(1 / np.asarray(frequencies))])
+
+
+def pulse_train(t, rises, duty=0.25):
+    # rises and falls sit on the time grid, so each threshold crossing is exact
+    rises = np.round(rises / DT) * DT
+    knots_t, knots_v = [0.0], [0.0]
+    for rise, following in zip(rises[:-1], rises[1:]):
+        fall = rise + np.round(duty * (following - rise) / DT) * DT
+        knots_t += [rise - DT, rise + DT, fall - DT, fall + DT]
+        knots_v += [0, VDD, VDD, 0]
+    return np.interp(t, knots_t, knots_v), rises
+
+
+def write_wrdata(path, t, columns):
+    table = np.column_stack([t, *columns.values()])
+    np.savetxt(path, table, fmt="% .8e", header=" ".join(["time", *columns]), comments=" ")
+
+
+# frequency
+
+def test_frequency_of_square_wave():
+    t = np.arange(0, 2e-6, DT)
+    f = measure.frequency(t, clipped_sine(t, F_LOW), VDD / 2, 0.1e-6, 1.9e-6)
+    assert f == pytest.approx(F_LOW, rel=1e-3)
+
+
+def test_frequency_fails_on_stopped_or_flat_ring():
+    t = np.arange(0, 2e-6, DT)
+    stopped = np.where(t < 1e-6, clipped_sine(t, F_LOW), 0)
+    with pytest.raises(MeasureError, match="without oscillation"):
+        measure.frequency(t, stopped, VDD / 2, 0.1e-6)
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.frequency(t, np.full_like(t, VDD), VDD / 2, 0.1e-6)
+
+
+def test_ratio_is_high_over_low():
+    t = np.arange(0, 2e-6, DT / 2)
+    data = {"time": t}
+    for ring in range(17):
+        low = clipped_sine(t, F_LOW * (1 + 0.01 * ring))
+        high = clipped_sine(t, 10 * F_LOW * (1 + 0.02 * ring))
+        data[f"ro{ring}"] = np.where(t < 1e-6, low, high)
+    expected = [10 * (1 + 0.02 * ring) / (1 + 0.01 * ring) for ring in range(17)]
+    ratios = measure.ring_ratios(data, VDD / 2, (0.1e-6, 0.9e-6), (1.1e-6, 1.99e-6))
+    assert ratios == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasureError, match="must end before"):
+        measure.ring_ratios(data, VDD / 2, (1.1e-6, 1.99e-6), (0.1e-6, 0.9e-6))
+
+
+# settle
+
+ENABLE = 0.2e-6
+STOP = 4e-6
+LATE = [1.5, 1.3, 1.2, 1.1, 0.94, 1.04, 0.98]
+
+
+def settling_ring(t, first, head):
+    # head holds the first cycles' frequencies over the final one, and the last of them off by more than 5% sets the answer
+    cycles = [F_LOW * ratio for ratio in head] + [F_LOW] * 90
+    v, rises = pulse_train(t, rises_from(first, cycles))
+    last_outside = max(index for index, ratio in enumerate(head) if abs(ratio - 1) > 0.05)
+    return v, rises[last_outside + 1] - ENABLE
+
+
+def test_settle_time_of_known_ramp():
+    t = np.arange(round(STOP / DT) + 1) * DT
+    v, expected = settling_ring(t, 0.5e-6, LATE)
+    assert measure.settle_time(t, v, VDD / 2, ENABLE) == pytest.approx(expected, abs=1e-12)
+
+
+def test_settle_fails_on_ring_that_never_settles():
+    t = np.arange(round(STOP / DT) + 1) * DT
+    v, _ = pulse_train(t, rises_from(0.5e-6, [F_LOW * 1.1, F_LOW * 0.9] * 50))
+    with pytest.raises(MeasureError, match="never within"):
+        measure.settle_time(t, v, VDD / 2, ENABLE)
+
+
+@pytest.mark.parametrize("late", [0, 16])
+def test_settle_takes_worst_ring(late):
+    t = np.arange(round(STOP / DT) + 1) * DT
+    data = {"time": t}
+    for ring in range(17):
+        data[f"ro{ring}"] = settling_ring(t, 0.3e-6 + ring * 10e-9, [1.5, 1.2])[0]
+    data[f"ro{late}"], expected = settling_ring(t, 0.5e-6, LATE)
+    assert measure.worst_settle(data, VDD / 2, ENABLE) == pytest.approx(expected, abs=1e-12)
+
+
+# response
+
+COUNTS = [640 + (37 * ring) % 17 * 3 for ring in range(17)]
+
+
+def consistent_bits(counts):
+    return [int(counts[bit] > counts[bit + 1]) for bit in range(16)]
+
+
+def test_decode_bus():
+    assert measure.decode_bus([VDD, 0, 0.1, 0.02], VDD) == 0b0001
+    assert measure.decode_bus([0, 1.1, VDD, 0.02, 0], VDD) == 0b00110
+    with pytest.raises(MeasureError, match="neither low nor high"):
+        measure.decode_bus([VDD, VDD / 2, 0], VDD)
+
+
+def test_response_errors():
+    bits = consistent_bits(COUNTS)
+    assert measure.response_errors(COUNTS, bits) == 0
+    bits[5] ^= 1
+    assert measure.response_errors(COUNTS, bits) == 1
+    silent = COUNTS[:9] + [0] + COUNTS[10:]
+    assert measure.response_errors(silent, consistent_bits(silent)) == 1
+
+
+def macro_record(counts, bits):
+    # sel steps every 100 ns, and each bus moves 5 ns either side of a step
+    knots = np.array([[step * 100e-9 + 5e-9, (step + 1) * 100e-9 - 5e-9] for step in range(18)]).ravel()
+    t = np.linspace(0, 1.8e-6, 3601)
+    data = {"time": t, "vddd": np.full_like(t, VDD)}
+    for bit in range(12):
+        levels = np.repeat([VDD * ((count >> bit) & 1) for count in counts + [0]], 2)
+        data[f"count{bit}"] = np.interp(t, knots, levels)
+    for bit in range(16):
+        data[f"resp{bit}"] = np.full_like(t, VDD * bits[bit])
+    return data
+
+
+def test_response_figures():
+    data = macro_record(COUNTS, consistent_bits(COUNTS))
+    assert measure.response_figures(data, 50e-9, 100e-9, 1.75e-6) == [("resp_errors", 0), ("sat_rings", 0)]
+
+    counts = COUNTS[:3] + [4095] + COUNTS[4:]
+    data = macro_record(counts, consistent_bits(counts))
+    assert measure.response_figures(data, 50e-9, 100e-9, 1.75e-6) == [("resp_errors", 0), ("sat_rings", 1)]
+
+    data["count4"][np.abs(data["time"] - 850e-9) < 10e-9] = VDD / 2
+    with pytest.raises(MeasureError, match="neither low nor high"):
+        measure.response_figures(data, 50e-9, 100e-9, 1.75e-6)
+
+
+# wrdata files
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(ro0)\n", "fewer than two"),
+    (" time v(ro0)\n 0 1.2\n", "fewer than two"),
+    (" time v(ro0)\n 0 1.2\n 1e-9\n 2e-9 1.2\n", "line 3 has 1 fields"),
+    (" time v(ro0)\n 0 1.2\n 1e-9 nan\n", "line 3 holds a value that is not finite"),
+    (" time v(ro0)\n 0 1.2\n 1e-9 1.x\n", "not a number"),
+    (" time v(ro0)\n 0 1.2\n 2e-9 1.2\n 1e-9 1.2\n", "time does not increase at line 4"),
+    (" 0 1.2\n 1e-9 1.2\n", "wr_vecnames"),
+    (" time v(a) time v(b)\n 0 1 0 1\n 1e-9 1 1e-9 1\n", "wr_singlescale"),
+])
+def test_read_wrdata_rejects_bad_file(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "none.txt")
+    path = tmp_path / "good.txt"
+    path.write_text(" time v(ro0)\n 0 1.2\n 1e-9 0.6\n")
+    data = measure.read_wrdata(path)
+    assert list(measure.column(data, "ro0")) == [1.2, 0.6]
+    with pytest.raises(MeasureError, match="no column ro1"):
+        measure.column(data, "ro1")
+
+
+# command line
+
+def run(args, folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True, env=environment)
+
+
+def test_cli_freq(tmp_path):
+    t = np.arange(0, 1e-6, DT)
+    write_wrdata(tmp_path / "ring.txt", t, {"v(ro3)": clipped_sine(t, F_LOW)})
+    args = ["freq", "ring.txt", "--column", "ro3", "--name", "f_mid_mhz", "--from", "100n", "--vth", "0.6"]
+
+    result = run(args, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    value = re.fullmatch(r"f_mid_mhz = (\S+)\n", result.stdout).group(1)
+    assert float(value) == pytest.approx(20, rel=1e-3)
+
+    result = run(args)
+    assert result.returncode != 0 and result.stdout == "" and "SIGNOFF_DIR" in result.stderr
+
+    (tmp_path / "ring.txt").write_text(" time v(ro3)\n 0 0\n 1e-9 nan\n")
+    result = run(args, folder=tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and "not finite" in result.stderr
+
+
+def test_cli_response_and_settle(tmp_path, capsys):
+    data = macro_record(COUNTS, consistent_bits(COUNTS))
+    write_wrdata(tmp_path / "macro.txt", data.pop("time"), {f"v({name})": v for name, v in data.items()})
+    args = ["--folder", str(tmp_path), "--counts-at", "50n", "--step", "100n", "--resp-at", "1.75u"]
+    assert measure.main(["response", "macro.txt", *args]) == 0
+    assert capsys.readouterr().out == "resp_errors = 0\nsat_rings = 0\n"
+
+    t = np.arange(round(STOP / DT) + 1) * DT
+    rings = {f"ro{ring}": settling_ring(t, 0.5e-6, LATE)[0] for ring in range(16)}
+    write_wrdata(tmp_path / "settle.txt", t, rings)
+    assert measure.main(["settle", "settle.txt", "--folder", str(tmp_path), "--vth", "0.6", "--enable", "200n"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no column ro16" in captured.err
