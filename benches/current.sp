@@ -20,7 +20,7 @@ rrange range_src range_hi_d 1k
 xmacro vdda vddd 0 enable enable range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save i(vdda) i(vddd) v(ck8)
 
 .control

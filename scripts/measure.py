@@ -9,6 +9,7 @@ import numpy as np
 RINGS = 17
 COUNT_BITS = 12
 RESP_BITS = 16
+SEL_BITS = 5
 COUNT_FULL = 2**COUNT_BITS - 1
 SETTLE_TOLERANCE = 0.05
 
@@ -203,15 +204,54 @@ def ring_ratios(data, vth, low_window, high_window):
     return ratios
 
 
-def response_figures(data, counts_at, step, resp_at, rail="vddd"):
-    if not step > 0:
-        raise MeasureError("the sel step must be positive")
+def logic_levels(data, name, rail):
+    v = column(data, name)
+    high = v >= 0.7 * rail
+    low = v <= 0.3 * rail
+    return np.where(high, 1, np.where(low, 0, -1))
+
+
+def bus_values(data, prefix, width, rail):
+    value = np.zeros(data["time"].size, dtype=int)
+    for bit in range(width):
+        level = logic_levels(data, f"{prefix}{bit}", rail)
+        value = np.where((value < 0) | (level < 0), -1, value | (level << bit))
+    return value
+
+
+def middle_of_longest_run(mask):
+    best, start = (0, 0), None
+    for index, flag in enumerate(np.append(mask, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            best = max(best, (index - start, start))
+            start = None
+    length, first = best
+    return None if length == 0 else first + length // 2
+
+
+def response_figures(data, rail="vddd"):
+    t = data["time"]
     supply = column(data, rail)
-    counts = [read_bus(data, "count", COUNT_BITS, counts_at + ring * step, supply) for ring in range(RINGS)]
-    resp = read_bus(data, "resp", RESP_BITS, resp_at, supply)
+    done = logic_levels(data, "done", supply)
+    sel = bus_values(data, "sel", SEL_BITS, supply)
+
+    # each ring is read in the middle of the longest stretch of done high with sel at its number,
+    # so the deck's schedule needs no agreement with this script
+    counts = []
+    for ring in range(RINGS):
+        index = middle_of_longest_run((done == 1) & (sel == ring))
+        if index is None:
+            raise MeasureError(f"sel never reads {ring} while done is high")
+        counts.append(read_bus(data, "count", COUNT_BITS, t[index], supply))
+    index = middle_of_longest_run(done == 1)
+    resp = read_bus(data, "resp", RESP_BITS, t[index], supply)
+
     bits = [(resp >> bit) & 1 for bit in range(RESP_BITS)]
-    return [("resp_errors", response_errors(counts, bits)),
-            ("sat_rings", sum(count == COUNT_FULL for count in counts))]
+    figures = [("resp_errors", response_errors(counts, bits)),
+               ("sat_rings", sum(count == COUNT_FULL for count in counts))]
+    return figures + [(f"count_ring{ring}", count) for ring, count in enumerate(counts)]
 
 
 def command_settle(args):
@@ -230,7 +270,7 @@ def command_freq(args):
 
 
 def command_response(args):
-    return response_figures(load(args, args.file), args.counts_at, args.step, args.resp_at, args.rail)
+    return response_figures(load(args, args.file), args.rail)
 
 
 def parser():
@@ -281,14 +321,11 @@ def parser():
 
     response = commands.add_parser(
         "response", parents=[shared],
-        help="response bits against ring counts, printed as resp_errors and sat_rings",
-        description="Columns count0 to count11 (the count bus, count0 the lsb), resp0 to resp15 and "
-                    "the logic rail. The count of ring k is read at COUNTS_AT + k STEP, and the "
-                    "response at RESP_AT. A level between 0.3 and 0.7 of the rail fails.")
+        help="response bits against ring counts, printed as resp_errors, sat_rings and each count",
+        description="Columns count0 to count11 (count0 the lsb), resp0 to resp15, sel0 to sel4, done "
+                    "and the logic rail. The count of ring k is read while done is high and sel is k. "
+                    "A level between 0.3 and 0.7 of the rail fails where it is read.")
     response.add_argument("file")
-    response.add_argument("--counts-at", type=quantity, required=True, help="time at which sel is 0 (s)")
-    response.add_argument("--step", type=quantity, required=True, help="time from one sel value to the next (s)")
-    response.add_argument("--resp-at", type=quantity, required=True, help="time at which resp is read (s)")
     response.add_argument("--rail", default="vddd", help="column of the logic supply (default vddd)")
     response.set_defaults(run=command_response)
 

@@ -138,30 +138,53 @@ def test_response_errors():
     assert measure.response_errors(silent, consistent_bits(silent)) == 1
 
 
-def macro_record(counts, bits):
-    # sel steps every 100 ns, and each bus moves 5 ns either side of a step
-    knots = np.array([[step * 100e-9 + 5e-9, (step + 1) * 100e-9 - 5e-9] for step in range(18)]).ravel()
+def macro_record(counts, bits, done_from=20e-9):
+    # sel steps every 100 ns, and the count bus follows it 5 ns late and takes 10 ns to move
     t = np.linspace(0, 1.8e-6, 3601)
-    data = {"time": t, "vddd": np.full_like(t, VDD)}
+    steps = np.arange(18)
+    data = {"time": t, "vddd": np.full_like(t, VDD), "done": np.where(t >= done_from, VDD, 0.0)}
+    for bit in range(5):
+        data[f"sel{bit}"] = VDD * ((np.floor(t / 100e-9).astype(int) >> bit) & 1)
+    knots = np.ravel([[step * 100e-9 + 5e-9, step * 100e-9 + 15e-9] for step in steps])
     for bit in range(12):
-        levels = np.repeat([VDD * ((count >> bit) & 1) for count in counts + [0]], 2)
-        data[f"count{bit}"] = np.interp(t, knots, levels)
+        levels = [VDD * ((count >> bit) & 1) for count in counts + [0]]
+        previous = [0.0] + levels[:-1]
+        data[f"count{bit}"] = np.interp(t, knots, np.ravel(list(zip(previous, levels))))
     for bit in range(16):
         data[f"resp{bit}"] = np.full_like(t, VDD * bits[bit])
     return data
 
 
+def figures(counts, errors, saturated):
+    return [("resp_errors", errors), ("sat_rings", saturated)] + [
+        (f"count_ring{ring}", count) for ring, count in enumerate(counts)]
+
+
 def test_response_figures():
     data = macro_record(COUNTS, consistent_bits(COUNTS))
-    assert measure.response_figures(data, 50e-9, 100e-9, 1.75e-6) == [("resp_errors", 0), ("sat_rings", 0)]
+    assert measure.response_figures(data) == figures(COUNTS, 0, 0)
+
+    bits = consistent_bits(COUNTS)
+    bits[15] ^= 1
+    assert measure.response_figures(macro_record(COUNTS, bits)) == figures(COUNTS, 1, 0)
 
     counts = COUNTS[:3] + [4095] + COUNTS[4:]
     data = macro_record(counts, consistent_bits(counts))
-    assert measure.response_figures(data, 50e-9, 100e-9, 1.75e-6) == [("resp_errors", 0), ("sat_rings", 1)]
+    assert measure.response_figures(data) == figures(counts, 0, 1)
 
-    data["count4"][np.abs(data["time"] - 850e-9) < 10e-9] = VDD / 2
+    data["count4"][np.abs(data["time"] - 350e-9) < 10e-9] = VDD / 2
     with pytest.raises(MeasureError, match="neither low nor high"):
-        measure.response_figures(data, 50e-9, 100e-9, 1.75e-6)
+        measure.response_figures(data)
+
+
+def test_response_needs_every_sel_while_done():
+    data = macro_record(COUNTS, consistent_bits(COUNTS), done_from=150e-9)
+    with pytest.raises(MeasureError, match="sel never reads 0"):
+        measure.response_figures(data)
+    data = macro_record(COUNTS, consistent_bits(COUNTS))
+    data["done"][data["time"] > 1.6e-6] = 0
+    with pytest.raises(MeasureError, match="sel never reads 16"):
+        measure.response_figures(data)
 
 
 # wrdata files
@@ -225,9 +248,9 @@ def test_cli_freq(tmp_path):
 def test_cli_response_and_settle(tmp_path, capsys):
     data = macro_record(COUNTS, consistent_bits(COUNTS))
     write_wrdata(tmp_path / "macro.txt", data.pop("time"), {f"v({name})": v for name, v in data.items()})
-    args = ["--folder", str(tmp_path), "--counts-at", "50n", "--step", "100n", "--resp-at", "1.75u"]
-    assert measure.main(["response", "macro.txt", *args]) == 0
-    assert capsys.readouterr().out == "resp_errors = 0\nsat_rings = 0\n"
+    assert measure.main(["response", "macro.txt", "--folder", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[:2] == ["resp_errors = 0", "sat_rings = 0"] and out[-1] == f"count_ring16 = {COUNTS[16]}"
 
     t = np.arange(round(STOP / DT) + 1) * DT
     rings = {f"ro{ring}": settling_ring(t, 0.5e-6, LATE)[0] for ring in range(16)}
