@@ -76,7 +76,7 @@ aoutputs [d_resp15 d_resp14 d_resp13 d_resp12 d_resp11 d_resp10 d_resp9 d_resp8 
 + count3 count2 count1 count0 bias_en_d ring_en_d range_hi_d sat] to_analog
 
 * logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/rp_logic.vvp"]
+.model logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/rp_logic.vvp"]
 alogic [d_clk d_rst_n d_start d_range d_cycles8 d_cycles7 d_cycles6 d_cycles5 d_cycles4 d_cycles3 d_cycles2 d_cycles1
 + d_cycles0 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_ro16 d_ro15 d_ro14 d_ro13 d_ro12 d_ro11 d_ro10 d_ro9 d_ro8 d_ro7
 + d_ro6 d_ro5 d_ro4 d_ro3 d_ro2 d_ro1 d_ro0]
