@@ -250,7 +250,8 @@ def response_figures(data, rail="vddd"):
 
     bits = [(resp >> bit) & 1 for bit in range(RESP_BITS)]
     figures = [("resp_errors", response_errors(counts, bits)),
-               ("sat_rings", sum(count == COUNT_FULL for count in counts))]
+               ("sat_rings", sum(count == COUNT_FULL for count in counts)),
+               ("resp_value", resp)]
     return figures + [(f"count_ring{ring}", count) for ring, count in enumerate(counts)]
 
 
@@ -270,7 +271,18 @@ def command_freq(args):
 
 
 def command_response(args):
-    return response_figures(load(args, args.file), args.rail)
+    figures = response_figures(load(args, args.file), args.rail)
+    if not args.table:
+        return figures
+    values = dict(figures)
+    counts = [values[f"count_ring{ring}"] for ring in range(RINGS)]
+    bits = [(values["resp_value"] >> bit) & 1 for bit in range(RESP_BITS)]
+    print("ring  count  resp")
+    for ring, count in enumerate(counts):
+        bit = f"{bits[ring]:>6}" if ring < RESP_BITS else ""
+        print(f"{ring:>4}  {count:>5}{bit}")
+    print(f"response 0x{values['resp_value']:04x}, {values['resp_errors']} errors, {values['sat_rings']} rings at 4095")
+    return []
 
 
 def parser():
@@ -326,6 +338,7 @@ def parser():
                     "and the logic rail. The count of ring k is read while done is high and sel is k. "
                     "A level between 0.3 and 0.7 of the rail fails where it is read.")
     response.add_argument("file")
+    response.add_argument("--table", action="store_true", help="print the counts and the response as a table instead")
     response.add_argument("--rail", default="vddd", help="column of the logic supply (default vddd)")
     response.set_defaults(run=command_response)
 

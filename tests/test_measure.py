@@ -155,8 +155,10 @@ def macro_record(counts, bits, done_from=20e-9):
     return data
 
 
-def figures(counts, errors, saturated):
-    return [("resp_errors", errors), ("sat_rings", saturated)] + [
+def figures(counts, errors, saturated, bits=None):
+    bits = consistent_bits(counts) if bits is None else bits
+    value = sum(bit << index for index, bit in enumerate(bits))
+    return [("resp_errors", errors), ("sat_rings", saturated), ("resp_value", value)] + [
         (f"count_ring{ring}", count) for ring, count in enumerate(counts)]
 
 
@@ -166,7 +168,7 @@ def test_response_figures():
 
     bits = consistent_bits(COUNTS)
     bits[15] ^= 1
-    assert measure.response_figures(macro_record(COUNTS, bits)) == figures(COUNTS, 1, 0)
+    assert measure.response_figures(macro_record(COUNTS, bits)) == figures(COUNTS, 1, 0, bits)
 
     counts = COUNTS[:3] + [4095] + COUNTS[4:]
     data = macro_record(counts, consistent_bits(counts))
@@ -251,6 +253,11 @@ def test_cli_response_and_settle(tmp_path, capsys):
     assert measure.main(["response", "macro.txt", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[:2] == ["resp_errors = 0", "sat_rings = 0"] and out[-1] == f"count_ring16 = {COUNTS[16]}"
+
+    assert measure.main(["response", "macro.txt", "--folder", str(tmp_path), "--table"]) == 0
+    table = capsys.readouterr().out.splitlines()
+    assert table[1].split() == ["0", str(COUNTS[0]), str(consistent_bits(COUNTS)[0])]
+    assert table[-1].endswith("0 errors, 0 rings at 4095")
 
     t = np.arange(round(STOP / DT) + 1) * DT
     rings = {f"ro{ring}": settling_ring(t, 0.5e-6, LATE)[0] for ring in range(16)}

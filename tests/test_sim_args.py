@@ -1,0 +1,30 @@
+import subprocess
+import sys
+from pathlib import Path
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sim_args.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import sim_args  # noqa: E402
+
+
+def test_accepted():
+    assert sim_args.problems("low", "typ", "32") == []
+    assert sim_args.problems("high", "slow", "1") == []
+    assert sim_args.problems("low", "fast", "511") == []
+
+
+def test_refused():
+    assert len(sim_args.problems("medium", "typ", "32")) == 1
+    assert len(sim_args.problems("low", "nokit", "32")) == 1
+    for cycles in ("0", "512", "-1", "3.5", "", "32x"):
+        assert len(sim_args.problems("low", "typ", cycles)) == 1
+    assert len(sim_args.problems("LOW", "TYP", "0")) == 3
+
+
+def test_make_stops_before_simulating():
+    root = SCRIPT.parents[1]
+    result = subprocess.run(["make", "-C", str(root), "sim", "CYCLES=600"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "CYCLES='600' must be a whole number from 1 to 511" in result.stderr
+    assert "signoff sim" not in result.stdout
