@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed against the specification and its locked limits before any circuit was
+designed, and the changes made to it while the first circuits were sized were reviewed the same
+way. Reviewers worked from the specification and the plan alone, by reading and hand calculation
+on the kit's model cards and standard-cell Liberty, and reported only faults that they could show
+with a failing case. The table gives each fault, the fix that was made and the test or run that
+covers it. A fault that is still open says so.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Counters cleared by ring_en read 0 at the compare edge, and counters cleared in their own
+       ring domain are never cleared, so a 640-count ring saturates on its seventh evaluation.
+     - serious
+     - A one-cycle clear step clears every counter asynchronously while the rings are stopped,
+       and the counts are frozen through done and idle.
+     - Icarus test tb_f1 (two evaluations with the ring frequencies reversed, all 17 counts read
+       through sel in done and after 40 more clk cycles, any unknown output fails). The macro bench
+       reads every count through sel.
+   * - F2
+     - Fourteen clock pins on every ro and an inverter of inv_1 size after a starved edge put the
+       low-range current at 27 to 31 uA.
+     - serious
+     - Each ro drives one sg13g2_buf_1 on VDDD, and the buffer's output inverter is of minimum
+       size.
+     - current bench, with each ro loaded by the kit's sg13g2_buf_1 as transistors, 1.5 fF of wire
+       and 40 fF of clock pins behind the buffer.
+   * - F3
+     - Enables dropped on one edge leave buffer middle nodes at mid-rail, 10 to 80 uA against the
+       100 nA power-down limit.
+     - serious
+     - The stop step drops ring_en one clk cycle before bias_en, and ring_en clamps every ring
+       node, the buffer's middle node and ro.
+     - powerdown bench at the fast corner, with both enables dropped together in mid-oscillation.
+       Icarus tests tb_sequence (stop step) and tb_reset (rst_n drops both enables at once).
+   * - F4
+     - I = UT ln(K) / R with both bulks on the substrate, so the planned 280 kohm gives 192 nA.
+     - moderate
+     - R was sized in simulation. The kit's models put about 1.14 UT ln(8) on R, and the unit
+       current was later lowered to 165 nA (see C2), so R is about 375 kohm.
+     - startup bench (ibias_na at every corner).
+   * - F5
+     - The plan's 0.4 uA and 3 fF give 37 MHz, not 20 MHz, and the fast high range passes 500 MHz.
+     - moderate
+     - The unit current is set from the simulated ring (see C2).
+     - ratio bench (every ring, both ranges) and current bench.
+   * - F6
+     - A high-range window above 96 cycles saturates every counter and returns 0x0000 with done
+       high.
+     - moderate
+     - The sat output goes high with done when a counter reached 4095.
+     - Icarus test tb_f6 (cycles 1, 96, 97 and 511 in both ranges, the fastest ring first and
+       last).
+   * - F7
+     - Fourteen macro runs and 240 frequency runs take 25 to 38 minutes on 8 cores before the
+       planted faults.
+     - moderate
+     - One high-range macro run and one frequency run were timed, and the README gives the CPU
+       cost of every bench and of the planted fault's reruns. The puf repeat check is open until
+       the puf bench exists.
+     - README, CPU cost table.
