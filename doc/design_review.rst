@@ -71,3 +71,55 @@ Review of the plan
        cost of every bench and of the planted fault's reruns. The puf repeat check is open until
        the puf bench exists.
      - README, CPU cost table.
+
+Review of the first-cut changes
+-------------------------------
+
+The changes reviewed were the MIM load on every ring node, the unit current of 165 nA with its
+reference resistor of about 375 kohm, the cascoded beta multiplier with its start-up, a mirror
+ratio of 12, the logic-side standard cells in the transistor netlist, and the measured current
+and run-time budgets. The reviewer built a replica slice from the description and ran it in
+ngspice with the kit's mismatch cards, and worked the budgets by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With 0.5/0.5 units in the mirror bank and in the vbn and vbp diodes, the bank ratio alone
+       spread from 6.9 to 20 over 150 Monte Carlo banks, and 2 of 10 replica slices at the slow
+       corner had a high-to-low ratio below 6. The same devices move every ring of a chip
+       together, and the first spread run of the whole array, stopped after 13 seeds, ranged
+       from 8 MHz to 27 MHz.
+     - serious
+     - The input diode and the bank are 4u by 4u, with the eleven high-range units switched at
+       gate and drain. The vbn and vbp diodes are stacks of sixteen 0.5/0.5 units (four strings
+       of four), so their channel length and threshold stay those of the starving devices.
+     - spread bench (40 seeds). ratio bench at every corner, nominal. A mismatch run of the ratio
+       at the slow corner is not in CI yet.
+   * - C2
+     - The per-slice currents given for review (0.54, 0.37 and 0.11 uA) add up to 18.3 uA over the
+       array, not the 12.9 uA measured.
+     - moderate
+     - The per-slice split was taken at 250 nA and 30.7 MHz, the total at 165 nA and 21.6 MHz.
+       The datasheet gives only figures from the current bench.
+     - current bench.
+   * - C3
+     - At 65 CPU s per simulated microsecond for the macro and 130 for the high range, 14 macro
+       runs and 240 frequency runs take 245 to 560 CPU minutes against 200.
+     - moderate
+     - Open. The bench costs are measured in the CI run and given in the README, where the
+       whole run is compared with its 200 CPU minutes and 30 minutes.
+     - README, CPU cost table.
+   * - C4
+     - With the PTAT reference at the fast corner (about 205 nA at 70 C with res_bcs) and
+       mismatch, the fastest high-range ring can pass 341 MHz, so 96 cycles can saturate.
+     - moderate
+     - Open. The safe high-range window is taken from the ratio bench's fast figures and the
+       spread, and sat reports any saturation.
+     - Icarus test tb_f6 (sat), ratio bench at the fast corner.

@@ -37,8 +37,11 @@ With a mirror ratio of 10, a single slice gave frequency ratios of 8.7 (typical)
 delay and moderate inversion of the starving devices at ten times the current shorten the
 high-range gain.
 
-Fix: the mirror bank switches eleven units in the high range, for a current ratio of 12. The
-single slice then gave 10.2, 8.0 and 11.5.
+Fix: the mirror bank switched eleven units in the high range, for a current ratio of 12. The
+single slice then gave 10.2, 8.0 and 11.5 with an ideal 165 nA reference. With the PTAT reference
+(134 nA at the slow corner, 210 nA at the fast) the ratio bench of the whole array gave 9.33
+(typical), 6.91 (slow) and 11.08 (fast), so the bank now switches twelve units, for a current
+ratio of 13.
 
 Reference current above its target
 ----------------------------------
