@@ -11,10 +11,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * logic-side drives
-* enables at 100 ns in the low range, range_hi at 3.1 us with the rings running
-venable enable_src 0 pwl(0 0 100n 0 101n {vddd})
+* low range from 100 ns, then both enables drop and the high range starts at 3 us, as two
+* evaluations do, because the bank's gates would otherwise take charge from ibias while running
+venable enable_src 0 pwl(0 0 100n 0 101n {vddd} 2.7u {vddd} 2.701u 0 3u 0 3.001u {vddd})
 renable enable_src enable 1k
-vrange range_src 0 pwl(0 0 3.1u 0 3.101u {vddd})
+vrange range_src 0 pwl(0 0 2.8u 0 2.801u {vddd})
 rrange range_src range_hi_d 1k
 
 xmacro vdda vddd 0 enable enable range_hi_d
@@ -24,7 +25,7 @@ xmacro vdda vddd 0 enable enable range_hi_d
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control
-tran 0.1n 4.1u 0 0.5n
+tran 0.2n 5.5u 0 0.5n
 let ro0 = v(xmacro.ro0)
 let ro1 = v(xmacro.ro1)
 let ro2 = v(xmacro.ro2)

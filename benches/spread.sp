@@ -21,7 +21,7 @@ xmirror vdda 0 bias_en range_hi ibias vbn vbp rp_mirror
 
 * array with only the middle ring running
 * the other slices stay on vbn and vbp with their own gates but hold still, which cuts the run
-* time about tenfold and leaves the middle ring's frequency to its own devices and the bias
+* time about threefold and leaves the middle ring's frequency to its own devices and the bias
 xdummy_lo vdda 0 vbn vbp 0 dummy_lo_ro rp_ring
 xring0 vdda 0 vbn vbp 0 ro0 rp_ring
 xring1 vdda 0 vbn vbp 0 ro1 rp_ring

@@ -37,11 +37,44 @@ With a mirror ratio of 10, a single slice gave frequency ratios of 8.7 (typical)
 delay and moderate inversion of the starving devices at ten times the current shorten the
 high-range gain.
 
-Fix: the mirror bank switched eleven units in the high range, for a current ratio of 12. The
-single slice then gave 10.2, 8.0 and 11.5 with an ideal 165 nA reference. With the PTAT reference
-(134 nA at the slow corner, 210 nA at the fast) the ratio bench of the whole array gave 9.33
-(typical), 6.91 (slow) and 11.08 (fast), so the bank now switches twelve units, for a current
-ratio of 13.
+Fix: the mirror bank switches eleven units in the high range, for a current ratio of 12. The
+single slice then gave 10.2, 8.0 and 11.5 with an ideal 165 nA reference.
+
+High range measured before it settled
+-------------------------------------
+
+The first ratio bench switched range_hi with the rings running and measured the high range
+0.5 us later. It read 6.91 at the slow corner, while the macro bench at the same corner counted
+138 in 8 high-range cycles, a ratio near 8. Connecting the eleven bank gates to ibias while
+running shares their charge with ibias, the ring stalls for about 200 ns, and the high range
+then takes more than 1 us to settle at the slow corner. For a short time the bank was raised to
+13 units on the strength of the low reading.
+
+Fix: the ratio bench drops both enables after the low-range window and starts the high range
+from reset, as two evaluations do, and measures it 2 us after enable. The bank went back to 12
+units. The logic never switches the range while the rings run, because range_hi rises and falls
+with bias_en.
+
+Mirror mismatch moved every ring of a chip
+------------------------------------------
+
+The first spread run, with every mirror device at 0.5/0.5 like the starving devices, gave middle
+ring frequencies from 8 MHz to 27 MHz over its first 13 seeds. In weak inversion the threshold
+difference of a 0.5/0.5 pair (about 11 mV) moves the copied current by about 35%, and every
+device of the mirror chain is common to all 17 rings.
+
+Each of the fixes tried first failed in its own way:
+
+* 4u by 4u diodes for vbn and vbp moved vbn from 0.28 V to 0.195 V, because the long channel has
+  a lower threshold than the 0.5u starving device, and the ring barely ran.
+* Thirteen 4u by 4u gates on ibias took about 1 us to charge at the slow corner.
+* 2u by 2u bank units carried about half the current of a 4u by 4u unit at the same gate voltage.
+* Bank units switched at the gate alone leaked about 14 nA each at the fast corner and raised the
+  low-range frequency there by 60%.
+
+Fix: the vbn and vbp diodes are stacks of sixteen 0.5/0.5 units (four strings of four), which
+keep the starving device's threshold and quarter its mismatch. The input diode and the bank are
+4u by 4u, and the eleven high-range units are switched at both gate and drain.
 
 Reference current above its target
 ----------------------------------

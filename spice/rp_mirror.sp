@@ -1,4 +1,4 @@
-* rp_mirror: starving bias for the ring array, one or thirteen times the reference current
+* rp_mirror: starving bias for the ring array, one or twelve times the reference current
 * rp_stack_n, rp_stack_p: four strings of four 0.5/0.5 devices
 * the diodes that set vbn and vbp are built from the ring's own starving device, because a
 * single long device has a threshold about 80 mV away from that of the 0.5u channel. sixteen
@@ -54,12 +54,12 @@ xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * difference) would move every ring of a chip by about 35%.
 xnin ibias ibias vss vss sg13_lv_nmos w=4u l=4u
 
-* nmos bank, one unit always on and twelve more in the high range
-* the twelve high-range units take their gate through a switch, so in the low range ibias carries
-* two gates and not fourteen and settles in a few hundred ns at the slow corner. they keep the
+* nmos bank, one unit always on and eleven more in the high range
+* the eleven high-range units take their gate through a switch, so in the low range ibias carries
+* two gates and not thirteen and settles in a few hundred ns at the slow corner. they keep the
 * 4u length, because a 2u channel has a threshold high enough to halve its current.
-* the current ratio is 13 and not 10 because switching delay and moderate inversion take up to
-* 45% off the frequency ratio in the high range, most at the slow corner, and 13 puts the
+* the current ratio is 12 and not 10 because switching delay and moderate inversion take 15% to
+* 30% off the frequency ratio in the high range, most at the slow corner, and 12 puts the
 * frequency ratio near the geometric middle of its window at the slow and fast corners
 xnu0 vbp ibias vss vss sg13_lv_nmos w=4u l=4u
 xnu1 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
@@ -73,7 +73,6 @@ xnu8 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
 xnu9 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
 xnu10 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
 xnu11 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
-xnu12 hs ibias_hi vss vss sg13_lv_nmos w=4u l=4u
 
 * range switch
 xnrl range_lo range_hi vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -84,7 +83,7 @@ xcsw ibias_hi range_lo vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * the units leak about 14 nA each with their gates at vss at the fast corner, so their drains are
 * switched too. the switch is short because this kit's short nmos leaks least, and 1u wide drops
-* under 10 mV at 2.2 uA.
+* under 10 mV at 2 uA.
 xsw vbp range_hi hs vss sg13_lv_nmos w=1u l=0.13u
 
 * pmos diode sets vbp
