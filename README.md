@@ -27,12 +27,44 @@ the field, and the high range (near 200 MHz, 32 cycles) is read in production te
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads and the
-kit's computed junction areas). Nothing is drawn or extracted yet, and no figure comes from a
-model. The runs are `signoff run signoff/rhoprint.toml` (CI) and
-`signoff sim signoff/rhoprint.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic. Nothing is drawn or extracted yet, and no figure
+comes from a model.
 
-RESULTS_TABLE
+The figures are from the CI run `signoff run signoff/rhoprint.toml` on the schematic, and a
+hand run names its command. "Schematic" means transistors with the kit's computed junction
+areas and the estimated wire loads written in the netlists.
+
+| Row | Limit | Corner | Figure | Source |
+|---|---|---|---|---|
+| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.9 uA | schematic, current bench |
+| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.9, 6.3, 32.9 uA (missed at typ and fast) | schematic, current bench |
+| powerdown_current | at most 100 nA | fast | 45.8 nA | schematic, powerdown bench |
+| enable_settle | at most 2 us | slow | 0.75 us | schematic, settle bench |
+| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 9.95, 8.07, 11.28 | schematic, ratio bench |
+| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 6.9% (mean 20.65 MHz, 16.4 to 22.9 MHz) | schematic, spread bench |
+| startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.76 and 0.30, 1.00 and 0.41, 0.44 and 0.21 us | schematic, startup bench |
+| function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x05aa and 0x84a9) | schematic, macro bench |
+| function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs | schematic, macro bench |
+| uniqueness, ber, model_agreement | | | not built | pending |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | not built | pending |
+
+Other figures of the same runs, for the datasheet:
+
+| Quantity | typ | slow | fast | Source |
+|---|---|---|---|---|
+| reference current | 163 nA | 134 nA | 211 nA | startup bench |
+| middle ring, low range | 21.0 MHz | 16.9 MHz | 23.5 MHz | current bench |
+| VDDD current, low range (17 clock buffers and their pin loads) | 20.7 uA | 13.6 uA | 32.4 uA | current bench |
+| counts of the middle ring, 8 cycles, low and high range | 21 and 213 | 17 and 138 | 24 and 277 | macro bench |
+
+The fast corner draws 32.9 uA in the low range against 12.9 uA typical, far more than its 12%
+higher frequency explains. The stretch row is missed there as well as at the typical corner, and
+the cause (buffer crowbar or leakage at 70 C) has not been isolated yet.
+
+`make sim RANGE=low CORNER=typ CYCLES=32` counts about 80 on each ring, because 32 cycles of
+the 8 MHz clock are 4 us and the low-range rings run near 20 MHz. The specification's
+low-range window of 256 cycles gives 8 times as many, about 670 at the typical corner when the
+32-cycle counts are scaled.
 
 ## Use
 
@@ -45,8 +77,10 @@ make test                                 # everything that CI runs (.ci/run cal
 
 RANGE is low or high, CORNER is typ, slow or fast, and CYCLES is 1 to 511. Any other value
 stops with a message before anything is simulated. `make sim` runs the macro bench (benches/macro.sp)
-through signoff and prints a table of the counts, the response and the number of response bits
-that disagree with the counts.
+through signoff on the nominal chip, with no mismatch, and prints a table of the counts, the
+response and the number of response bits that disagree with the counts. Every ring of the
+nominal chip counts the same, so its response is 0x0000. The two mismatch chips of the
+function_typ row give real fingerprints (0x05aa for the first seed).
 
 The other targets of the specification (`make mc`, `make puf`, `make layout`, `make drc`,
 `make lvs`, `make pex` and `make model-check`) are not built yet. They stop with an error and
@@ -100,4 +134,27 @@ review of the plan and of these changes is in doc/design_review.rst.
 
 ## Benches and CPU cost
 
-CPU_TABLE
+Each bench is a plain ngspice deck in benches/, run by signoff with the kit's models at each
+corner of its rows. Python post scripts (scripts/measure.py) turn the waveforms of settle, ratio,
+spread and macro into figures. The CPU times below are those of the CI run, sampled from the
+process table every 10 s, with 8 runs in parallel on 8 cores (and two `make sim` runs beside
+them), so they are about twice the time of a run on an idle machine.
+
+| Bench | Runs in CI | CPU per run | CPU in all |
+|---|---|---|---|
+| macro, low range, 8 cycles (function) | 3 | 222 to 269 s | 742 s |
+| macro, high range, 8 cycles (function) | 3 | 605 to 1307 s | 2830 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 1612 to 1673 s | 3285 s |
+| spread, one frequency run a seed | 40 | 32 to 48 s | 1602 s |
+| ratio | 3 | 251 to 502 s | 1206 s |
+| current | 3 | 169 to 215 s | 578 s |
+| settle | 1 | 107 s | 107 s |
+| powerdown | 1 | 71 s | 71 s |
+| startup | 3 | under 10 s | 12 s |
+| planted faults (startup at 3 corners, one Icarus bench) | 2 | | 9 s of wall time |
+
+The whole of `.ci/run` took 179 CPU minutes and 38.6 minutes of wall time on 8 cores, against an
+aim of 30 minutes. The high-range macro run at the fast corner (1307 s) and the low-range
+32-cycle macro runs are the longest single runs, and they set the wall time. One high-range
+macro run and one frequency run are the two timed items: 605 to 1307 CPU seconds and 32 to 48
+CPU seconds. `make sim RANGE=low CORNER=typ CYCLES=32` took 408 CPU seconds and 8.3 minutes.
