@@ -27,12 +27,10 @@ the field, and the high range (near 200 MHz, 32 cycles) is read in production te
 
 ## Results
 
-Every figure below comes from the schematic. Nothing is drawn or extracted yet, and no figure
-comes from a model.
-
-The figures are from the CI run `signoff run signoff/rhoprint.toml` on the schematic, and a
-hand run names its command. "Schematic" means transistors with the kit's computed junction
-areas and the estimated wire loads written in the netlists.
+Every figure below comes from the schematic, which means transistors with the kit's computed
+junction areas and the estimated wire loads written in the netlists. Nothing is drawn or
+extracted yet, and no figure comes from a model. The figures are from the CI run
+(`signoff run signoff/rhoprint.toml`), and a figure from another run names its command.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -61,7 +59,7 @@ The fast corner draws 32.9 uA in the low range against 12.9 uA typical, far more
 higher frequency explains. The stretch row is missed there as well as at the typical corner, and
 the cause (buffer crowbar or leakage at 70 C) has not been isolated yet.
 
-`make sim RANGE=low CORNER=typ CYCLES=32` counts about 80 on each ring, because 32 cycles of
+`make sim RANGE=low CORNER=typ CYCLES=32` counts 84 on every ring of the nominal chip, because 32 cycles of
 the 8 MHz clock are 4 us and the low-range rings run near 20 MHz. The specification's
 low-range window of 256 cycles gives 8 times as many, about 670 at the typical corner when the
 32-cycle counts are scaled.
