@@ -56,8 +56,12 @@ Other figures of the same runs, for the datasheet:
 | counts of the middle ring, 8 cycles, low and high range | 21 and 213 | 17 and 138 | 24 and 277 | macro bench |
 
 The fast corner draws 32.9 uA in the low range against 12.9 uA typical, far more than its 12%
-higher frequency explains. The stretch row is missed there as well as at the typical corner, and
-the cause (buffer crowbar or leakage at 70 C) has not been isolated yet.
+higher frequency explains. The stretch row is missed there as well as at the typical corner. A
+hand run of one slice with its mirror, its clock buffer and an ideal reference at each corner's
+current, with the buffer's output inverter on a supply of its own, put most of the difference in
+that inverter: 1.25 uA at the fast corner against 0.24 uA typical, while the ring went from
+0.37 uA to 0.61 uA. It is crowbar current on the slow edge of the buffer's middle node, and it
+is the first item for the stretch row.
 
 `make sim RANGE=low CORNER=typ CYCLES=32` counts 84 on every ring of the nominal chip, because 32 cycles of
 the 8 MHz clock are 4 us and the low-range rings run near 20 MHz. The specification's
