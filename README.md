@@ -65,8 +65,9 @@ is the first item for the stretch row.
 
 `make sim RANGE=low CORNER=typ CYCLES=32` counts 84 on every ring of the nominal chip, because 32 cycles of
 the 8 MHz clock are 4 us and the low-range rings run near 20 MHz. The specification's
-low-range window of 256 cycles gives 8 times as many, about 670 at the typical corner when the
-32-cycle counts are scaled.
+low-range window of 256 cycles gives 673 on every ring of the nominal chip, with no response bit
+in error (`make sim RANGE=low CORNER=typ CYCLES=256`, 1,653 CPU seconds and 30 minutes beside the
+CI run).
 
 ## Use
 
