@@ -4,7 +4,7 @@ CYCLES ?= 32
 
 PYTHON ?= python3
 IVERILOG ?= iverilog
-RTL := rtl/rp_seq.sv rtl/rp_counter.sv rtl/rp_compare.sv rtl/rp_readout.sv rtl/rp_logic.sv rtl/rp_logic_cosim.sv
+RTL := rtl/rp_seq.sv rtl/rp_counter.sv rtl/rp_compare.sv rtl/rp_readout.sv rtl/rp_logic.sv
 COSIM := build/logic/rp_logic.vvp
 SIM_OUT := build/sim/$(RANGE)_$(CORNER)_$(CYCLES)
 
@@ -16,7 +16,7 @@ logic: $(COSIM)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -Wall -s rp_logic_cosim -o $@ $(RTL)
+	$(IVERILOG) -g2012 -Wall -s rp_logic -o $@ $(RTL)
 
 netlists:
 	$(PYTHON) scripts/gen_netlists.py spice

@@ -1,5 +1,7 @@
 `timescale 1ns/1ps
 
+// d_cosim maps its input and output lists onto these ports in declaration
+// order, each vector MSB first, so the port order is part of the interface
 module rp_logic (
     input  logic        clk,
     input  logic        rst_n,

@@ -39,6 +39,16 @@ module tb_f1;
                                first[ring]));
     endtask
 
+    // stays in done for 40 clk cycles with the ring clocks forced on, and the counts must not move
+    task automatic rest_and_check(input string label, input bit reversed);
+        keep();
+        rings.free_run = 1'b1;
+        repeat (40) @(negedge clk);
+        rings.free_run = 1'b0;
+        read_and_check(label, reversed);
+        compare_kept(label);
+    endtask
+
     task automatic read_and_check(input string label, input bit reversed);
         read_counts();
         show(label);
@@ -54,14 +64,7 @@ module tb_f1;
         place(1'b0);
         evaluate(1'b0, 64);
         read_and_check("first, done", 1'b0);
-        keep();
-
-        // rest in done with the ring clocks forced on
-        rings.free_run = 1'b1;
-        repeat (40) @(negedge clk);
-        rings.free_run = 1'b0;
-        read_and_check("first, rest", 1'b0);
-        compare_kept("first, rest");
+        rest_and_check("first, rest", 1'b0);
 
         // second evaluation, frequencies reversed
         place(1'b1);
@@ -71,13 +74,7 @@ module tb_f1;
             if (readings[ring] - first[16 - ring] > 2 || first[16 - ring] - readings[ring] > 2)
                 fail($sformatf("second ring %0d count %0d against first ring %0d count %0d",
                                ring, readings[ring], 16 - ring, first[16 - ring]));
-        keep();
-
-        rings.free_run = 1'b1;
-        repeat (40) @(negedge clk);
-        rings.free_run = 1'b0;
-        read_and_check("second, rest", 1'b1);
-        compare_kept("second, rest");
+        rest_and_check("second, rest", 1'b1);
 
         // readout beyond the last ring
         for (int index = 17; index < 32; index++) begin
