@@ -79,7 +79,9 @@ The changes reviewed were the MIM load on every ring node, the unit current of 1
 reference resistor of about 375 kohm, the cascoded beta multiplier with its start-up, a mirror
 ratio of 12, the logic-side standard cells in the transistor netlist, and the measured current
 and run-time budgets. The reviewer built a replica slice from the description and ran it in
-ngspice with the kit's mismatch cards, and worked the budgets by hand.
+ngspice with the kit's mismatch cards, and worked the budgets by hand. The replica's figures in the
+table below come from those schematic hand runs, which are not committed. The other figures name
+their bench and come from the schematic too.
 
 .. list-table::
    :header-rows: 1

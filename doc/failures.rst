@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry records a failure met while the circuits were designed, its cause and the fix that
-went into the netlists.
+went into the netlists. Every figure here comes from the schematic. Figures of a single
+slice come from hand runs of that slice with its mirror and an ideal reference current, in
+ngspice decks that are not committed. Figures of the whole array name their bench.
 
 Ring settled at mid-rail
 ------------------------
