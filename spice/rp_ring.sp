@@ -33,8 +33,15 @@ xnb mid n1 snb vss sg13_lv_nmos w=0.15u l=0.13u
 xnsb snb vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * buffer, output inverter
-xpo ro mid vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-xno ro mid vss vss sg13_lv_nmos w=0.15u l=0.13u
+* three in series each side, because mid moves in about 5 ns at the starving current and a single
+* minimum inverter drew 1.25 uA of crowbar current a slice at the fast corner. the stack cuts a slice
+* from 2.06 to 1.30 uA at fast and from 0.70 to 0.62 uA typical, and ro still rises in 1.2 ns
+xpo1 ro mid po1 vdda sg13_lv_pmos w=0.15u l=0.13u
+xpo2 po1 mid po2 vdda sg13_lv_pmos w=0.15u l=0.13u
+xpo3 po2 mid vdda vdda sg13_lv_pmos w=0.15u l=0.13u
+xno1 ro mid no1 vss sg13_lv_nmos w=0.15u l=0.13u
+xno2 no1 mid no2 vss sg13_lv_nmos w=0.15u l=0.13u
+xno3 no2 mid vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * disable clamps, each node parked at the level the stopped ring holds
 xcc1 n1 en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
@@ -50,10 +57,4 @@ xcco ro en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xcl1 n1 vss cap_cmim w=1.14u l=1.15u
 xcl2 n2 vss cap_cmim w=1.14u l=1.15u
 xcl3 n3 vss cap_cmim w=1.14u l=1.15u
-
-* wire estimates
-cw1 n1 vss 0.3f
-cw2 n2 vss 0.3f
-cw3 n3 vss 0.3f
-cwm mid vss 0.2f
 .ends rp_ring
