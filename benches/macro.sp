@@ -4,22 +4,32 @@
 .include spice/rp_array.sp
 .include spice/rp_analog.sp
 .include spice/rp_macro.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 .param range=0 cycles=32
-.param period=125n step=250n
-.param t_read={1.1u + (max(cycles, 1) + 28)*period}
-.param t_stop={t_read + 17.5*step}
+.param period=125n
+
+* sequence
+* clk rises at 62.5 ns and every period after. rst_n rises after the first clk edge, so reset is
+* also taken on a clock edge, and start rises ahead of the third edge after it (437.5 ns), the
+* earliest edge that the sequencer takes.
+.param t_accept=437.5n
+.param t_done={t_accept + (max(cycles, 1) + 23)*period}
+.param t_sel={t_done + 100n}
+.param t_stop={t_sel + 16*period}
+
+* counting window, from the mid-rise of the clk edge that raises window to the one that drops it
+.param t_from={t_accept + 17*period + 0.5n}
+.param t_to={t_from + max(cycles, 1)*period}
 
 * bench inputs
 * every logic input comes from a source with 1 ns edges through 1 kohm into 5 fF
 vclock clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n {period})
-vreset rst_src 0 pwl(0 0 200n 0 201n {vddd})
-vstart start_src 0 pwl(0 0 1u 0 1.001u {vddd} 1.4u {vddd} 1.401u 0)
+vreset rst_src 0 pwl(0 0 100n 0 101n {vddd})
+vstart start_src 0 pwl(0 0 375n 0 376n {vddd} 625n {vddd} 626n 0)
 vrange range_src 0 {range*vddd}
 rclock clk_src clk_a 1k
 rreset rst_src rst_a 1k
@@ -42,12 +52,13 @@ vcycles7 cycles7 0 {vddd*(floor(cycles/128) - 2*floor(cycles/256))}
 vcycles8 cycles8 0 {vddd*(floor(cycles/256) - 2*floor(cycles/512))}
 
 * readout select
-* sel counts up one ring every step once the evaluation is done
-vsel0 sel0_src 0 pulse(0 {vddd} {t_read + step} 1n 1n {step - 1n} {2*step})
-vsel1 sel1_src 0 pulse(0 {vddd} {t_read + 2*step} 1n 1n {2*step - 1n} {4*step})
-vsel2 sel2_src 0 pulse(0 {vddd} {t_read + 4*step} 1n 1n {4*step - 1n} {8*step})
-vsel3 sel3_src 0 pulse(0 {vddd} {t_read + 8*step} 1n 1n {8*step - 1n} {16*step})
-vsel4 sel4_src 0 pulse(0 {vddd} {t_read + 16*step} 1n 1n {16*step - 1n} {32*step})
+* sel counts up one ring every clk cycle once done is high. each step lands 100 ns after a clk edge,
+* so count is loaded 25 ns later and holds for the rest of the step.
+vsel0 sel0_src 0 pulse(0 {vddd} {t_sel} 1n 1n {period - 1n} {2*period})
+vsel1 sel1_src 0 pulse(0 {vddd} {t_sel + period} 1n 1n {2*period - 1n} {4*period})
+vsel2 sel2_src 0 pulse(0 {vddd} {t_sel + 3*period} 1n 1n {4*period - 1n} {8*period})
+vsel3 sel3_src 0 pulse(0 {vddd} {t_sel + 7*period} 1n 1n {8*period - 1n} {16*period})
+vsel4 sel4_src 0 pulse(0 {vddd} {t_sel + 15*period} 1n 1n {16*period - 1n} {32*period})
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
 rsel2 sel2_src sel2 1k
@@ -88,19 +99,27 @@ alogic [d_clk d_rst_n d_start d_range d_cycles8 d_cycles7 d_cycles6 d_cycles5 d_
 xmacro vdda vddd 0 bias_en_d ring_en_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
+* window edges, as constant columns beside the waveforms for the post script
+vfrom window_from 0 {t_from}
+vto window_to 0 {t_to}
+
 .option method=gear
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 + v(resp0) v(resp1) v(resp2) v(resp3) v(resp4) v(resp5) v(resp6) v(resp7) v(resp8) v(resp9) v(resp10) v(resp11)
 + v(resp12) v(resp13) v(resp14) v(resp15)
++ v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
++ v(window_from) v(window_to)
 
-* only the readout is kept, because the counts are frozen by then
-.tran 0.2n {t_stop} {t_read - 100n} 0.5n
+* the record starts just ahead of the window. the 0.5 ns cap also holds in the idle phases,
+* because a transient has one cap and the running rings need it.
+.tran 0.2n {t_stop} {t_from - 20n} 0.5n
 
 .control
 run
+rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata macro.txt vddd done sat sel0 sel1 sel2 sel3 sel4 count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
+wrdata macro.txt vddd done sat sel0 sel1 sel2 sel3 sel4 count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 window_from window_to
 .endc
 .end

@@ -4,7 +4,6 @@
 .include spice/rp_array.sp
 .include spice/rp_analog.sp
 .include spice/rp_macro.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}

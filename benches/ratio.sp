@@ -4,28 +4,34 @@
 .include spice/rp_array.sp
 .include spice/rp_analog.sp
 .include spice/rp_macro.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * logic-side drives
-* low range from 100 ns, then both enables drop and the high range starts at 3 us, as two
-* evaluations do, because the bank's gates would otherwise take charge from ibias while running
-venable enable_src 0 pwl(0 0 100n 0 101n {vddd} 2.7u {vddd} 2.701u 0 3u 0 3.001u {vddd})
-renable enable_src enable 1k
-vrange range_src 0 pwl(0 0 2.8u 0 2.801u {vddd})
+* low range with the bias on from the operating point and the rings from 5 ns, then both enables
+* drop and the high range starts at 1.8 us, as two evaluations do, because the bank's gates would
+* otherwise take charge from ibias while running. every drive comes through 1 kohm into 20 fF
+vbias bias_src 0 pwl(0 {vddd} 1.5u {vddd} 1.501u 0 1.8u 0 1.801u {vddd})
+rbias bias_src bias_d 1k
+cbias bias_d 0 20f
+vring ring_src 0 pwl(0 0 5n 0 6n {vddd} 1.5u {vddd} 1.501u 0 1.8u 0 1.801u {vddd})
+rring ring_src ring_d 1k
+cring ring_d 0 20f
+vrange range_src 0 pwl(0 0 1.6u 0 1.601u {vddd})
 rrange range_src range_hi_d 1k
+crange range_hi_d 0 20f
 
-xmacro vdda vddd 0 enable enable range_hi_d
+xmacro vdda vddd 0 bias_d ring_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
 .option method=gear
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control
-tran 0.2n 5.5u 0 0.5n
+tran 0.2n 4.3u 0 0.5n
+rusage all
 let ro0 = v(xmacro.ro0)
 let ro1 = v(xmacro.ro1)
 let ro2 = v(xmacro.ro2)

@@ -2,17 +2,22 @@
 .include spice/rp_bias.sp
 .include spice/rp_mirror.sp
 .include spice/rp_array.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * logic-side drives
-venable enable_src 0 pwl(0 0 100n 0 101n {vddd})
-renable enable_src enable_d 1k
-xdrive_bias bias_en enable_d vddd 0 sg13g2_buf_1
-xdrive_ring ring_en enable_d vddd 0 sg13g2_buf_1
+* the bias is on from the operating point and the ring starts at 5 ns, so the run spends
+* nothing on the reference's start-up
+vbias bias_src 0 {vddd}
+rbias bias_src bias_d 1k
+cbias bias_d 0 20f
+vring ring_src 0 pwl(0 0 5n 0 6n {vddd})
+rring ring_src ring_d 1k
+cring ring_d 0 20f
+xdrive_bias bias_en bias_d vddd 0 sg13g2_buf_1
+xdrive_ring ring_en ring_d vddd 0 sg13g2_buf_1
 xdrive_range range_hi 0 vddd 0 sg13g2_buf_1
 
 * reference and mirror
@@ -47,11 +52,12 @@ xclock8 ck8 ro8 vddd 0 sg13g2_buf_1
 cw_ro8 ro8 0 1.5f
 cpin_ck8 ck8 0 40f
 
-.option method=gear
+.option method=trap
 .save v(ro8)
 
 .control
-tran 0.2n 1.7u 0 0.5n
+tran 0.2n 0.7u 0 0.5n
+rusage all
 set wr_vecnames
 set wr_singlescale
 wrdata spread.txt v(ro8)

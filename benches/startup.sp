@@ -20,8 +20,15 @@ xbias_b vdda_b 0 en_b ibias_b rp_bias
 vsense_b ibias_b load_b 0
 xmirror_b vdda_b 0 en_b 0 load_b vbn_b vbp_b rp_mirror
 
+* supply dip to 0.6 V for 1 us, enable held high from a steady logic supply
+vcell_c vdda_c 0 pwl(0 {vdd} 2u {vdd} 2.01u 0.6 3u 0.6 3.01u {vdd})
+xbuf_c en_c vlogic_a vlogic_a 0 sg13g2_buf_1
+xbias_c vdda_c 0 en_c ibias_c rp_bias
+vsense_c ibias_c load_c 0
+xmirror_c vdda_c 0 en_c 0 load_c vbn_c vbp_c rp_mirror
+
 .control
-save i(vsense_a) i(vsense_b) i(vcell_a) v(en_a) v(vdda_a) v(vdda_b)
+save i(vsense_a) i(vsense_b) i(vsense_c) i(vcell_a) v(en_a) v(vdda_a) v(vdda_b)
 tran 2n 8u
 
 let iload_a = i(vsense_a)
@@ -31,6 +38,9 @@ meas tran ifinal_a avg iload_a from=4.5u to=5.9u
 meas tran ifinal_b avg iload_b from=6u to=8u
 meas tran ion_a avg icell_a from=4.5u to=5.9u
 meas tran ioff_a avg icell_a from=7.5u to=8u
+meas tran ibefore_c avg i(vsense_c) from=1.5u to=2u
+meas tran iafter_c avg i(vsense_c) from=7u to=8u
+meas tran idip_c avg i(vsense_c) from=2.5u to=3u
 
 * edge and band exit
 let level = v(vdda_a)[0]
@@ -71,5 +81,21 @@ echo "ivdda_off_na = $&ivdda_off"
 echo "supply ramp"
 echo "t_start_us = $&start_b"
 echo "ibias_na = $&ibias_b"
+
+* the dip is below the specified supply and is reported, not judged
+let dip_before = ibefore_c * 1e9
+let dip_after = iafter_c * 1e9
+let dip_low = idip_c * 1e9
+let error_c = abs(i(vsense_c) - iafter_c) / iafter_c
+meas tran tband_c when error_c=0.05 cross=last
+let dip_recover = (tband_c - 3.01e-6) * 1e6
+if iafter_c lt 10e-9
+  let dip_recover = (8e-6 - 3.01e-6) * 1e6
+end
+echo "supply dip"
+echo "dip_ibias_before_na = $&dip_before"
+echo "dip_ibias_low_na = $&dip_low"
+echo "dip_ibias_after_na = $&dip_after"
+echo "dip_recover_us = $&dip_recover"
 .endc
 .end

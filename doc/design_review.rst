@@ -125,3 +125,82 @@ their bench and come from the schematic too.
      - Open. The safe high-range window is taken from the ratio bench's fast figures and the
        spread, and sat reports any saturation.
      - Icarus test tb_f6 (sat), ratio bench at the fast corner.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed from its netlists, waveforms and reruns of its benches, one
+corner at a time, and a reviewer with no part in the design worked concrete cases through it with
+short simulations of mismatch chips. The table gives each finding with the fix and the run that
+now covers it. Figures come from the schematic unless they name the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - Forty chips at five conditions, the model's transistor runs and the extracted array take
+       CI from 179 to between 360 and 480 CPU minutes, while a machine may have only 2 cores.
+     - serious
+     - One chip bench (`make mc`) runs a chip's 17 rings at five conditions in one ngspice
+       process from the bias operating point, with the first condition repeated as the draw
+       check. The spread, ratio and current benches start from the bias operating point, and the
+       macro bench's idle phases were cut (8 low-range cycles 347 to 232 CPU s, 8 high-range
+       cycles 1,167 to 992 CPU s, schematic). A chip still costs 157 to 186 CPU s against 90,
+       and the whole of CI took 251.8 CPU minutes against 150, most of it in the high-range
+       macro runs on the extracted array. Both are in signoff/pending.
+     - README cost table, the time that .ci/run prints at its end.
+   * - R1
+     - vbn is held by its diode stack alone, with a pole near 6 MHz, and every ring edge kicks it.
+       On mismatch chip 1 the rings pulled one another by up to 10% (ring 8: 21.99 MHz with all
+       17 running, 24.48 MHz alone).
+     - moderate
+     - A 1 pF MIM capacitor on each of vbn and vbp, and diodes at six times the ring current.
+       On mismatch chip 1 every ring with all 17 running then came within 0.085% of the same
+       ring running alone (ring 12 the largest, timed from 1.0 us to 2.5 us).
+     - `make isolation SEED=1` (outside CI, recorded in the README). settle bench at the slow
+       corner for the cost in enable time.
+   * - R2
+     - 32.9 uA in the low range at the fast corner, mostly crowbar current in the buffer's output
+       inverter, and the 10 uA stretch row missed.
+     - moderate
+     - The output inverter is three minimum devices in series on each side. The stretch row stays
+       missed, and signoff/pending gives its best figure and attempts.
+     - current bench at every corner.
+   * - R3
+     - Every bench named the kit's install directory for the standard-cell netlist.
+     - moderate
+     - The benches take the kit's cells from signoff.
+     - the benches themselves, which name no path of the machine.
+   * - R4
+     - ring_spread measures mostly mismatch common to the chip, so seventeen identical rings would
+       still pass it.
+     - moderate
+     - `make mc` prints a within-chip figure, the sigma of neighbour differences over the mean
+       frequency, beside the spread across chips.
+     - `make mc` summary.
+   * - R5
+     - The function rows ran the nominal chip, where every count is equal and the response is
+       0x0000 whatever the logic does.
+     - moderate
+     - The macro bench compares every count with the rising edges of its ring's clock-buffer
+       output inside the window, and a ring more than 2 counts off is an error.
+     - planted fault counter_every_other_edge.
+   * - R6
+     - VDDA dipping to 0.6 V for 1 us with bias_en high collapses the reference.
+     - moderate
+     - None needed in this circuit. The startup bench dips VDDA to 0.6 V for 1 us with the enable
+       held high, and the reference fell to 6 nA (slow) and 111 nA (fast) and came back within 5%
+       0.38 us (slow) and 0.35 us (fast) after the supply returned. The dip is below the specified
+       supply, so the bench reports it and judges nothing.
+     - startup bench, dip_* figures.
+   * - R7
+     - `make sim` ran the nominal chip only, whose response is always 0x0000.
+     - minor
+     - SEED=n selects mismatch chip n, and 0 is the nominal chip.
+     - README example of a mismatch chip.

@@ -108,3 +108,87 @@ still held in reset, and a start that is already high when reset is released is 
 
 Fix: the macro bench raises start well after rst_n, as a host does. The logic keeps its rule,
 since a start held across reset must not begin an evaluation.
+
+Rings pulled together through the bias lines
+--------------------------------------------
+
+With vbn and vbp held only by their diode stacks and about 120 fF of wire and gate load, every
+ring edge kicked both lines, and on mismatch chip 1 at the typical corner the lines rippled by
+10 mV (vbn) and 8 mV (vbp) peak to peak with all 17 rings running, against 0.3 mV with one ring
+running. The rings pulled one another, so ring 8 ran at 21.99 MHz with the others running and
+at 24.48 MHz alone, and rings 8 to 16 all ran 8% to 10% slow. Enabling the rings kicked vbn up by
+20 mV and vbp down by 21 mV within 50 ns. These figures come from hand runs of the analog part
+with its clock buffers, the bias started from its operating point and ring_en raised at 5 ns,
+17 runs with one ring enabled and one with all enabled (decks not committed).
+
+Fix: a 1 pF MIM capacitor holds each line to its own rail, and the diodes run at six times the
+ring current (stacks of 24 fingers, six bank units in the low range and 72 in the high range,
+each unit 2u by 2u),
+so the lines' impedance at the ring frequency falls about eightfold. The enable kick's average
+on vbn falls below 0.1 mV about 200 ns after the rings start. In the same hand runs the ripple fell to 1.3 mV (vbn) and 1.1 mV (vbp) peak to peak and the
+enable kick to 3.2 mV and 3.6 mV. With the final mirror, `make isolation SEED=1` timed every ring
+from 1.0 us to 2.5 us with all 17 running and alone, and the largest difference was 0.085% (ring
+12), against 10.2% before.
+
+Decoupling slowed the enable
+----------------------------
+
+The decoupling capacitors must be charged by the diode branches at every evaluation, because
+bias_en clamps both lines to their rails in power-down. With 1 pF and diodes at four times the
+ring current the settle bench read 2.01 us at the slow corner, against 2 us. With 0.5 pF it read
+1.19 us, but the rings then ran up to 0.13% away from their lone frequencies. Diodes at six
+times the ring current with 1 pF read 1.44 us (settle bench, slow, schematic). That is the
+chosen design, and it costs about 2 uA of analog current in the low range.
+
+Wide bank device carried twice its share
+----------------------------------------
+
+The first trial of the scaled mirror drew the four always-on bank units as one 16u by 4u device,
+and the rings ran at 45 MHz to 54 MHz instead of about 22 MHz. A single 16u channel carried 2.1
+times the current of four 4u by 4u devices at the same 0.18 V gate bias, so the mirror ratio
+more than doubled.
+
+Fix: each bank device and each diode stack is drawn in fingers of the unit's width (ng), which
+the kit's model treats as parallel copies of the unit.
+
+Crowbar current in the buffer's output inverter
+-----------------------------------------------
+
+The fast corner drew 32.9 uA in the low range against 12.9 uA typical. The buffer's middle node
+moves in about 5 ns at the starving current, and a minimum inverter driven by that edge drew
+1.25 uA of crowbar current a slice at the fast corner. Hand runs of one slice with its mirror,
+its clock buffer and an ideal reference gave 0.70 uA typical and 2.06 uA fast for the slice.
+A current-starved output inverter gave 0.62 uA and 1.18 uA, but its large starving devices
+would load vbn and vbp and kick them with sharp edges.
+
+Fix: the output inverter is three minimum devices in series on each side, which gave 0.62 uA
+typical and 1.30 uA fast for the slice, with ro still rising in 1.2 ns. With the stiffer bias
+the current bench read 13.75 uA typical, 8.18 uA slow and 26.6 uA fast (schematic).
+
+High range stalled behind the wider bank
+----------------------------------------
+
+With 72 bank units of 4u by 4u for the high range, the ratio bench at the slow corner found no
+ring edge from 2.0 us to 2.5 us after the high-range enable. The reference had to charge the
+gates of 73 units on ibias, six times the gate area of the first cut's bank.
+
+Fix: the input diode and every bank unit are 2u by 2u, a quarter of the area each. The ratio
+bench then read 8.15 to 8.18 at the slow corner and the settle bench 1.21 us (schematic). The
+shorter channel raises the copied current by its drain-induced barrier lowering, and the middle
+ring runs at 22.9 MHz typical instead of 21.9 MHz (current bench, schematic).
+
+Drawn ring nodes far above their wire estimate
+----------------------------------------------
+
+The first drawn array put 2.9 fF to 4.6 fF of wiring on each ring node against the 0.3 fF of the
+schematic's estimate, and the middle ring ran at 9.66 MHz (current bench, typical, extracted)
+against about 22 MHz on the schematic. Most of it was Metal2 coupling, long poly gates and Metal1
+straps across a wide gap between the NMOS and PMOS rows, and the TopMetal1 plate and via stack of
+each ring node's MIM.
+
+Fix, in part: the slice was redrawn with its NMOS and PMOS rows facing each other across the
+minimum NWell gap, straight rails for vbn, vbp, en and the supplies, and the ring nodes kept short.
+Ring 8 now carries 2.33 fF (n1), 2.24 fF (n2), 1.77 fF (n3) and 0.66 fF (mid), and the middle
+ring runs at 13.0 MHz (extracted). About 0.9 fF of each ring node is the hookup of its MIM, so
+the low range still runs about 40% below its target. The next step is a circuit change, a smaller
+or no MIM on each ring node now that the wiring loads it, or more starving current.

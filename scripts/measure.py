@@ -13,6 +13,10 @@ SEL_BITS = 5
 COUNT_FULL = 2**COUNT_BITS - 1
 SETTLE_TOLERANCE = 0.05
 
+# the window reaches each counter through two flops on its own ring clock, which can
+# shift either end of the counted stretch by one ring edge
+EDGE_TOLERANCE = 2
+
 
 class MeasureError(Exception):
     pass
@@ -134,12 +138,31 @@ def decode_bus(levels, rail):
     return value
 
 
-def response_errors(counts, resp):
+def bit_errors(counts, resp):
     if len(counts) != RINGS or len(resp) != RINGS - 1:
         raise MeasureError(f"{len(counts)} counts and {len(resp)} response bits, need {RINGS} and {RINGS - 1}")
-    wrong = sum(resp[bit] != int(counts[bit] > counts[bit + 1]) for bit in range(RINGS - 1))
-    silent = sum(count == 0 for count in counts)
-    return wrong + silent
+    return sum(resp[bit] != int(counts[bit] > counts[bit + 1]) for bit in range(RINGS - 1))
+
+
+def ring_errors(counts, edges):
+    if len(counts) != RINGS or len(edges) != RINGS:
+        raise MeasureError(f"{len(counts)} counts and {len(edges)} edge counts, need {RINGS} of each")
+    return sum(count == 0 or abs(count - edge) > EDGE_TOLERANCE for count, edge in zip(counts, edges))
+
+
+def response_errors(counts, resp, edges):
+    return bit_errors(counts, resp) + ring_errors(counts, edges)
+
+
+def worst_difference(counts, edges):
+    return max(abs(count - edge) for count, edge in zip(counts, edges))
+
+
+def edges_between(t, v, threshold, start, stop):
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s is not inside the record ({t[0]:g} s to {t[-1]:g} s)")
+    edges = rising_edges(t, v, threshold)
+    return int(np.count_nonzero((edges > start) & (edges < stop)))
 
 
 def read_bus(data, prefix, width, at, rail):
@@ -231,6 +254,27 @@ def middle_of_longest_run(mask):
     return None if length == 0 else first + length // 2
 
 
+def constant(data, name):
+    v = column(data, name)
+    if np.ptp(v) > 1e-6 * max(abs(v[0]), 1e-12):
+        raise MeasureError(f"{name} is not constant ({v.min():g} to {v.max():g})")
+    return float(v[0])
+
+
+def window_edges(data, rail):
+    # the deck writes its window as the constant columns window_from and window_to (s)
+    start, stop = constant(data, "window_from"), constant(data, "window_to")
+    t = data["time"]
+    threshold = 0.5 * float(np.median(rail))
+    edges = []
+    for ring in range(RINGS):
+        try:
+            edges.append(edges_between(t, column(data, f"ck{ring}"), threshold, start, stop))
+        except MeasureError as error:
+            raise MeasureError(f"ck{ring}: {error}")
+    return edges
+
+
 def response_figures(data, rail="vddd"):
     t = data["time"]
     supply = column(data, rail)
@@ -247,12 +291,27 @@ def response_figures(data, rail="vddd"):
         counts.append(read_bus(data, "count", COUNT_BITS, t[index], supply))
     index = middle_of_longest_run(done == 1)
     resp = read_bus(data, "resp", RESP_BITS, t[index], supply)
+    edges = window_edges(data, supply)
 
     bits = [(resp >> bit) & 1 for bit in range(RESP_BITS)]
-    figures = [("resp_errors", response_errors(counts, bits)),
+    figures = [("resp_errors", response_errors(counts, bits, edges)),
+               ("bit_errors", bit_errors(counts, bits)),
+               ("ring_errors", ring_errors(counts, edges)),
+               ("count_edge_diff", worst_difference(counts, edges)),
                ("sat_rings", sum(count == COUNT_FULL for count in counts)),
                ("resp_value", resp)]
-    return figures + [(f"count_ring{ring}", count) for ring, count in enumerate(counts)]
+    figures += [(f"count_ring{ring}", count) for ring, count in enumerate(counts)]
+    return figures + [(f"edges_ring{ring}", edge) for ring, edge in enumerate(edges)]
+
+
+def response_table(values):
+    print("ring  count  edges  resp")
+    for ring in range(RINGS):
+        bit = f"{(values['resp_value'] >> ring) & 1:>6}" if ring < RESP_BITS else ""
+        print(f"{ring:>4}  {values[f'count_ring{ring}']:>5}  {values[f'edges_ring{ring}']:>5}{bit}")
+    print(f"response 0x{values['resp_value']:04x}, {values['resp_errors']} errors "
+          f"({values['bit_errors']} response bits against the counts, {values['ring_errors']} rings silent "
+          f"or more than {EDGE_TOLERANCE} off their edges), {values['sat_rings']} rings at 4095")
 
 
 def command_settle(args):
@@ -271,18 +330,7 @@ def command_freq(args):
 
 
 def command_response(args):
-    figures = response_figures(load(args, args.file), args.rail)
-    if not args.table:
-        return figures
-    values = dict(figures)
-    counts = [values[f"count_ring{ring}"] for ring in range(RINGS)]
-    bits = [(values["resp_value"] >> bit) & 1 for bit in range(RESP_BITS)]
-    print("ring  count  resp")
-    for ring, count in enumerate(counts):
-        bit = f"{bits[ring]:>6}" if ring < RESP_BITS else ""
-        print(f"{ring:>4}  {count:>5}{bit}")
-    print(f"response 0x{values['resp_value']:04x}, {values['resp_errors']} errors, {values['sat_rings']} rings at 4095")
-    return []
+    return response_figures(load(args, args.file), args.rail)
 
 
 def parser():
@@ -333,12 +381,18 @@ def parser():
 
     response = commands.add_parser(
         "response", parents=[shared],
-        help="response bits against ring counts, printed as resp_errors, sat_rings and each count",
-        description="Columns count0 to count11 (count0 the lsb), resp0 to resp15, sel0 to sel4, done "
-                    "and the logic rail. The count of ring k is read while done is high and sel is k. "
-                    "A level between 0.3 and 0.7 of the rail fails where it is read.")
+        help="response bits against ring counts and ring counts against clock edges, printed as "
+             "resp_errors and its parts, sat_rings and each count",
+        description="Columns count0 to count11 (count0 the lsb), resp0 to resp15, sel0 to sel4, done, "
+                    "the logic rail, the clock-buffer outputs ck0 to ck16 and the window as the constant "
+                    "columns window_from and window_to (s). The count of ring k is read while done is high "
+                    "and sel is k. A level between 0.3 and 0.7 of the rail fails where it is read. "
+                    "resp_errors adds the response bits that disagree with the counts and the rings that "
+                    f"counted 0 or more than {EDGE_TOLERANCE} away from their rising ck edges (through half the "
+                    "rail) inside the window.")
     response.add_argument("file")
-    response.add_argument("--table", action="store_true", help="print the counts and the response as a table instead")
+    response.add_argument("--table", action="store_true",
+                          help="print the counts, edges and response as a table instead, and exit 1 on any error")
     response.add_argument("--rail", default="vddd", help="column of the logic supply (default vddd)")
     response.set_defaults(run=command_response)
 
@@ -352,6 +406,11 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure.py {args.command}: {error}", file=sys.stderr)
         return 1
+
+    if getattr(args, "table", False):
+        values = dict(figures)
+        response_table(values)
+        return 1 if values["resp_errors"] else 0
 
     for name, value in figures:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

@@ -115,7 +115,8 @@ def test_settle_takes_worst_ring(late):
 
 # response
 
-COUNTS = [640 + (37 * ring) % 17 * 3 for ring in range(17)]
+# small enough that every ring's clock fits the 0.5 ns grid of the record's window
+COUNTS = [40 + (37 * ring) % 17 * 3 for ring in range(17)]
 
 
 def consistent_bits(counts):
@@ -131,14 +132,54 @@ def test_decode_bus():
 
 def test_response_errors():
     bits = consistent_bits(COUNTS)
-    assert measure.response_errors(COUNTS, bits) == 0
+    assert measure.response_errors(COUNTS, bits, COUNTS) == 0
     bits[5] ^= 1
-    assert measure.response_errors(COUNTS, bits) == 1
+    assert measure.response_errors(COUNTS, bits, COUNTS) == 1
     silent = COUNTS[:9] + [0] + COUNTS[10:]
-    assert measure.response_errors(silent, consistent_bits(silent)) == 1
+    assert measure.response_errors(silent, consistent_bits(silent), silent) == 1
 
 
-def macro_record(counts, bits, done_from=20e-9):
+def test_ring_errors_allow_two_counts_either_way():
+    edges = list(COUNTS)
+    for offset, wrong in [(2, 0), (-2, 0), (3, 1), (-3, 1)]:
+        counts = COUNTS[:4] + [COUNTS[4] + offset] + COUNTS[5:]
+        assert measure.ring_errors(counts, edges) == wrong
+    halved = [count // 2 for count in COUNTS]
+    assert measure.ring_errors(halved, edges) == 17
+    with pytest.raises(MeasureError, match="need 17 of each"):
+        measure.ring_errors(COUNTS, edges[:16])
+
+
+@pytest.mark.parametrize("first, last", [(5, -7), (-7, 5), (7, -5), (-5, 7)])
+def test_worst_difference_either_order(first, last):
+    counts = [COUNTS[0] + first] + COUNTS[1:16] + [COUNTS[16] + last]
+    assert measure.worst_difference(counts, COUNTS) == 7
+
+
+WINDOW = (205e-9, 1195e-9)
+
+
+def ring_clock(t, rises, high):
+    # 1 ns ramps centred on each rise and fall
+    knots_t, knots_v = [0.0], [0.0]
+    for rise in rises:
+        knots_t += [rise - 0.5e-9, rise + 0.5e-9, rise + high - 0.5e-9, rise + high + 0.5e-9]
+        knots_v += [0, VDD, VDD, 0]
+    return np.interp(t, knots_t, knots_v)
+
+
+def test_edges_between_counts_rising_edges_inside():
+    t = np.linspace(0, 1.8e-6, 3601)
+    # rises at 190 ns + 40 ns n and falls 10 ns later: 25 rises and 24 falls inside the window
+    v = ring_clock(t, np.arange(190e-9, 1.7e-6, 40e-9), 10e-9)
+    assert measure.edges_between(t, v, VDD / 2, *WINDOW) == 25
+    assert measure.edges_between(t, VDD - v, VDD / 2, *WINDOW) == 24
+    assert measure.edges_between(t, v, VDD / 2, 215e-9, 1175e-9) == 24
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.edges_between(t, v, VDD / 2, 1e-6, 2e-6)
+
+
+def macro_record(counts, bits, done_from=20e-9, edges=None):
     # sel steps every 100 ns, and the count bus follows it 5 ns late and takes 10 ns to move
     t = np.linspace(0, 1.8e-6, 3601)
     steps = np.arange(18)
@@ -152,14 +193,27 @@ def macro_record(counts, bits, done_from=20e-9):
         data[f"count{bit}"] = np.interp(t, knots, np.ravel(list(zip(previous, levels))))
     for bit in range(16):
         data[f"resp{bit}"] = np.full_like(t, VDD * bits[bit])
+
+    # ring k makes edges[k] rising edges inside the window, and one more on each side of it
+    for ring, edge_count in enumerate(counts if edges is None else edges):
+        period = (WINDOW[1] - WINDOW[0]) / max(edge_count, 1)
+        rises = WINDOW[0] + period * (np.arange(-1, edge_count + 1) + 0.5)
+        data[f"ck{ring}"] = ring_clock(t, rises, 4e-9)
+    data["window_from"] = np.full_like(t, WINDOW[0])
+    data["window_to"] = np.full_like(t, WINDOW[1])
     return data
 
 
-def figures(counts, errors, saturated, bits=None):
+def figures(counts, errors, saturated, bits=None, edges=None):
     bits = consistent_bits(counts) if bits is None else bits
+    edges = counts if edges is None else edges
     value = sum(bit << index for index, bit in enumerate(bits))
-    return [("resp_errors", errors), ("sat_rings", saturated), ("resp_value", value)] + [
-        (f"count_ring{ring}", count) for ring, count in enumerate(counts)]
+    return [("resp_errors", errors), ("bit_errors", measure.bit_errors(counts, bits)),
+            ("ring_errors", measure.ring_errors(counts, edges)),
+            ("count_edge_diff", measure.worst_difference(counts, edges)),
+            ("sat_rings", saturated), ("resp_value", value)] + [
+        (f"count_ring{ring}", count) for ring, count in enumerate(counts)] + [
+        (f"edges_ring{ring}", edge) for ring, edge in enumerate(edges)]
 
 
 def test_response_figures():
@@ -170,13 +224,40 @@ def test_response_figures():
     bits[15] ^= 1
     assert measure.response_figures(macro_record(COUNTS, bits)) == figures(COUNTS, 1, 0, bits)
 
+    # a saturated ring is also far off its edges here, because 4095 edges do not fit the record
     counts = COUNTS[:3] + [4095] + COUNTS[4:]
-    data = macro_record(counts, consistent_bits(counts))
-    assert measure.response_figures(data) == figures(counts, 0, 1)
+    data = macro_record(counts, consistent_bits(counts), edges=COUNTS)
+    assert measure.response_figures(data) == figures(counts, 1, 1, edges=COUNTS)
 
     data["count4"][np.abs(data["time"] - 350e-9) < 10e-9] = VDD / 2
     with pytest.raises(MeasureError, match="neither low nor high"):
         measure.response_figures(data)
+
+
+def test_response_catches_counter_on_every_other_edge():
+    edges = [40 + ring for ring in range(17)]
+    halved = [edge // 2 for edge in edges]
+    data = macro_record(halved, consistent_bits(halved), edges=edges)
+    values = dict(measure.response_figures(data))
+    assert [values[f"edges_ring{ring}"] for ring in range(17)] == edges
+    assert values["bit_errors"] == 0 and values["ring_errors"] == 17 and values["resp_errors"] == 17
+    assert values["count_edge_diff"] == 28
+
+
+def test_response_needs_window_and_every_clock():
+    data = macro_record([25] * 17, consistent_bits([25] * 17))
+    assert measure.response_figures(data)[0] == ("resp_errors", 0)
+    for name, message in [("ck9", "no column ck9"), ("window_to", "no column window_to")]:
+        broken = dict(data)
+        del broken[name]
+        with pytest.raises(MeasureError, match=message):
+            measure.response_figures(broken)
+    broken = dict(data, window_from=data["window_from"] + data["time"])
+    with pytest.raises(MeasureError, match="window_from is not constant"):
+        measure.response_figures(broken)
+    broken = dict(data, window_to=np.full_like(data["time"], 2e-6))
+    with pytest.raises(MeasureError, match="ck0: window .* is not inside the record"):
+        measure.response_figures(broken)
 
 
 def test_response_needs_every_sel_while_done():
@@ -252,12 +333,21 @@ def test_cli_response_and_settle(tmp_path, capsys):
     write_wrdata(tmp_path / "macro.txt", data.pop("time"), {f"v({name})": v for name, v in data.items()})
     assert measure.main(["response", "macro.txt", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[:2] == ["resp_errors = 0", "sat_rings = 0"] and out[-1] == f"count_ring16 = {COUNTS[16]}"
+    assert out[:5] == ["resp_errors = 0", "bit_errors = 0", "ring_errors = 0", "count_edge_diff = 0", "sat_rings = 0"]
+    assert out[-1] == f"edges_ring16 = {COUNTS[16]}"
 
     assert measure.main(["response", "macro.txt", "--folder", str(tmp_path), "--table"]) == 0
     table = capsys.readouterr().out.splitlines()
-    assert table[1].split() == ["0", str(COUNTS[0]), str(consistent_bits(COUNTS)[0])]
-    assert table[-1].endswith("0 errors, 0 rings at 4095")
+    assert table[1].split() == ["0", str(COUNTS[0]), str(COUNTS[0]), str(consistent_bits(COUNTS)[0])]
+    assert table[-1].startswith("response 0x") and "0 errors" in table[-1] and table[-1].endswith("0 rings at 4095")
+
+    halved = [count // 2 for count in COUNTS]
+    data = macro_record(halved, consistent_bits(halved), edges=COUNTS)
+    write_wrdata(tmp_path / "macro.txt", data.pop("time"), {f"v({name})": v for name, v in data.items()})
+    assert measure.main(["response", "macro.txt", "--folder", str(tmp_path), "--table"]) == 1
+    table = capsys.readouterr().out.splitlines()
+    assert table[17].split() == ["16", str(COUNTS[16] // 2), str(COUNTS[16])]
+    assert "17 errors (0 response bits against the counts, 17 rings silent" in table[-1]
 
     t = np.arange(round(STOP / DT) + 1) * DT
     rings = {f"ro{ring}": settling_ring(t, 0.5e-6, LATE)[0] for ring in range(16)}

@@ -12,6 +12,9 @@ def test_accepted():
     assert sim_args.problems("low", "typ", "32") == []
     assert sim_args.problems("high", "slow", "1") == []
     assert sim_args.problems("low", "fast", "511") == []
+    assert sim_args.problems("low", "typ", "32", "0") == []
+    assert sim_args.problems("low", "typ", "32", "1") == []
+    assert sim_args.problems("high", "typ", "8", "40") == []
 
 
 def test_refused():
@@ -20,6 +23,15 @@ def test_refused():
     for cycles in ("0", "512", "-1", "3.5", "", "32x"):
         assert len(sim_args.problems("low", "typ", cycles)) == 1
     assert len(sim_args.problems("LOW", "TYP", "0")) == 3
+    for seed in ("41", "-1", "01", "1.0", "", "x", " 1"):
+        assert len(sim_args.problems("low", "typ", "32", seed)) == 1
+    assert len(sim_args.problems("LOW", "TYP", "0", "99")) == 4
+
+
+def test_usage():
+    assert sim_args.main(["low", "typ", "32", "1"]) == 0
+    assert sim_args.main(["low", "typ", "32", "41"]) == 1
+    assert sim_args.main(["low", "typ", "32"]) == 2
 
 
 def test_make_stops_before_simulating():
@@ -27,4 +39,12 @@ def test_make_stops_before_simulating():
     result = subprocess.run(["make", "-C", str(root), "sim", "CYCLES=600"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "CYCLES='600' must be a whole number from 1 to 511" in result.stderr
+    assert "signoff sim" not in result.stdout
+
+
+def test_make_checks_seed_before_simulating():
+    root = SCRIPT.parents[1]
+    result = subprocess.run(["make", "-C", str(root), "sim", "SEED=7x"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SEED='7x' must be 0 (the nominal chip)" in result.stderr
     assert "signoff sim" not in result.stdout

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import RINGS, MeasureError, column, frequency, quantity, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ["rp_bias", "rp_mirror", "rp_array", "rp_analog", "rp_macro"]
+# rings are timed on the buffer's middle node, because ck switches in about 0.2 ns and the
+# integrator often steps across that edge, so an interpolated crossing on ck is off by up to a step
+PROBE = "xmacro.xanalog.xarray.xring{ring}.mid"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# a new mismatch draw moves every ring by percents, while the same draw repeats the run exactly
+DRAW_TOLERANCE = 1e-4
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    vdd: float
+    temp: float
+
+
+CONDITIONS = [
+    Condition("nominal", 1.20, 27),
+    Condition("1v08_0c", 1.08, 0),
+    Condition("1v32_0c", 1.32, 0),
+    Condition("1v08_70c", 1.08, 70),
+    Condition("1v32_70c", 1.32, 70),
+    Condition("repeat", 1.20, 27),
+]
+
+
+@dataclass(frozen=True)
+class Timing:
+    enable: float
+    settle: float
+    window: float
+    step: float = 0
+
+    # rounded to the fs, so that the deck's tran stop and the end of the window are the same number
+    @property
+    def stop(self):
+        return round(self.enable + self.settle + self.window, 15)
+
+
+# ring_en rises at enable, the rings are timed from enable + settle for window seconds
+# after ring_en a low-range ring runs 3% fast in its first period and 0.3% fast in its fourth, and a
+# 200 ns window holds three rising edges of a ring down to 15 MHz. with every ring running, a ring's
+# frequency still wanders by about 0.2% from one window to the next through the shared bias lines
+TIMING = {
+    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=1e-9),
+    "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
+}
+
+# with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
+# stopped some chips with timestep too small. the step limits above and a trace of damping ran
+# every chip tried, and xmu=0.45 instead of 0.49 read every ring 0.2% fast
+OPTIONS = {"low": "xmu=0.49", "high": "xmu=0.49"}
+
+
+class ChipError(Exception):
+    pass
+
+
+# deck
+
+def kit_root():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ChipError("PDK_ROOT is not set")
+    kit = Path(pdk) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise ChipError(f"no ihp-sg13g2 kit under PDK_ROOT ({pdk})")
+    return kit
+
+
+def kit_header(seed):
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    suffix = "_mismatch" if seed > 0 else ""
+    lines = [f".lib {models}/cornerMOSlv.lib mos_tt{suffix}",
+             f".lib {models}/cornerRES.lib res_typ{suffix}",
+             f".lib {models}/cornerCAP.lib cap_typ{suffix}"]
+    if seed > 0:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def kit_cells():
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def kit_netlist():
+    return [ROOT / "spice" / f"{block}.sp" for block in BLOCKS] + [kit_cells()]
+
+
+def spiceinit():
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {osdi / name}" for name in OSDI]) + "\n"
+
+
+def control(conditions, timing, high, options):
+    probes = " ".join(f"v({PROBE.format(ring=ring)})" for ring in range(RINGS))
+    lines = [".control", f"option {options}" if options else "", "set wr_vecnames", "set wr_singlescale"]
+    for index, condition in enumerate(conditions):
+        v = condition.vdd
+        lines += [
+            "",
+            f"* {condition.name}",
+            f"alter vdda dc = {v}",
+            f"alter vddd dc = {v}",
+            f"alter vbias dc = {v}",
+            f"alter vrange dc = {v if high else 0}",
+            f"alter @vring[pwl] = [ 0 0 {timing.enable:g} 0 {timing.enable + 1e-9:g} {v} ]",
+            f"option temp = {condition.temp}",
+            f"tran {timing.step or timing.stop / 50:.9g} {timing.stop:.9g}",
+            f"echo condition {index} {condition.name} done",
+            "rusage all",
+            f"wrdata condition{index}.txt {probes}",
+            "destroy all",
+        ]
+    return lines + [".endc"]
+
+
+def deck(header, netlist, conditions, timing, high, options=""):
+    lines = ["* rhoprint mismatch chip, all rings, supply and temperature conditions"]
+    lines += header
+    lines += [f".include {path}" for path in netlist]
+    v = conditions[0].vdd
+    lines += [
+        "",
+        "* supplies",
+        f"vdda vdda 0 {v}",
+        f"vddd vddd 0 {v}",
+        "",
+        "* logic-side drives",
+        "* bias_en is high from the operating point and ring_en rises after it. the sources drive the",
+        "* macro's own enable buffers, which give the analog inputs their edges, with no series resistor",
+        "* because trapezoidal runs stopped on such a buffer input node with timestep too small",
+        f"vbias bias_en_d 0 {v}",
+        f"vring ring_en_d 0 pwl(0 0 {timing.enable:g} 0 {timing.enable + 1e-9:g} {v})",
+        f"vrange range_hi_d 0 {v if high else 0}",
+        "",
+        "xmacro vdda vddd 0 bias_en_d ring_en_d range_hi_d",
+        "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
+        "",
+        ".save " + " ".join(f"v({PROBE.format(ring=ring)})" for ring in range(RINGS)),
+        "",
+    ]
+    return "\n".join(lines + control(conditions, timing, high, options) + [".end", ""])
+
+
+# run
+
+STATISTICS = {"timepoints": "Transient timepoints", "rejected": "Rejected timepoints",
+              "iterations": "Transient iterations"}
+DONE = re.compile(r"^condition (\d+) \S+ done$", re.MULTILINE)
+ERROR = re.compile(r"\berror\b|timestep too small|singular matrix|no convergence|aborted", re.IGNORECASE)
+
+
+def cpu_seconds(pid):
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+    except OSError:
+        return float("nan")
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run_ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("condition*.txt"):
+        old.unlink()
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "chip.sp").write_text(text)
+
+    # ngspice's own rusage gives elapsed and not CPU time, so the process's CPU time is read at
+    # each condition's echo, which line buffering passes on at once
+    marks = []
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "chip.sp"], cwd=folder, text=True,
+                                       errors="replace", stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise ChipError(f"cannot start ngspice ({error})")
+        for line in process.stdout:
+            log.write(line)
+            if DONE.match(line.rstrip("\n")):
+                marks.append(cpu_seconds(process.pid))
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, marks
+
+
+def condition_statistics(log_text, marks, count):
+    # rusage and the cpu marks are running totals, so each condition is the difference to the one before
+    blocks = DONE.split(log_text)
+    done = [int(index) for index in blocks[1::2]]
+    if done != list(range(count)) or len(marks) != count:
+        raise ChipError(f"ngspice finished conditions {done}, expected 0 to {count - 1}")
+    totals = []
+    for block, cpu in zip(blocks[2::2], marks):
+        entry = {"cpu_s": cpu}
+        for key, label in STATISTICS.items():
+            match = re.search(rf"^{label} = (\S+)$", block, flags=re.MULTILINE)
+            if not match:
+                raise ChipError(f"no '{label}' in the rusage after a condition")
+            entry[key] = float(match.group(1))
+        totals.append(entry)
+    return [{key: value - (totals[index - 1][key] if index else 0) for key, value in entry.items()}
+            for index, entry in enumerate(totals)]
+
+
+def ring_frequencies(path, vdd, timing):
+    try:
+        data = read_wrdata(path)
+    except MeasureError as error:
+        raise ChipError(str(error))
+    start = timing.enable + timing.settle
+    result = []
+    for ring in range(RINGS):
+        try:
+            result.append(frequency(data["time"], column(data, PROBE.format(ring=ring)), vdd / 2, start, timing.stop))
+        except MeasureError as error:
+            raise ChipError(f"{path.name}, ring {ring}: {error}")
+    return result
+
+
+def draw_error(first, repeat):
+    first, repeat = np.asarray(first, dtype=float), np.asarray(repeat, dtype=float)
+    if first.shape != (RINGS,) or repeat.shape != (RINGS,):
+        raise ChipError(f"draw check needs {RINGS} frequencies in each run")
+    if not (np.all(first > 0) and np.all(repeat > 0)):
+        raise ChipError("draw check needs positive frequencies")
+    return float(np.max(np.abs(repeat / first - 1)))
+
+
+def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False):
+    conditions = CONDITIONS
+    if options is None:
+        options = OPTIONS["high" if high else "low"]
+    text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options)
+    code, cpu, marks = run_ngspice(folder, text)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    problems = [line for line in log_text.splitlines() if ERROR.search(line)]
+    if code != 0 or problems:
+        raise ChipError(f"ngspice exit {code}" + (f", {problems[0].strip()}" if problems else "")
+                        + f" (see {folder / 'run.log'})")
+
+    statistics = condition_statistics(log_text, marks, len(conditions))
+    rows = []
+    for index, condition in enumerate(conditions):
+        path = folder / f"condition{index}.txt"
+        f = ring_frequencies(path, condition.vdd, timing)
+        rows.append((condition, statistics[index], f))
+        if not keep:
+            path.unlink()
+    return rows, cpu, draw_error(rows[0][2], rows[-1][2])
+
+
+# table
+
+COLUMNS = ["chip", "condition", "vdd", "temp", "timepoints", "rejected", "cpu_s"] + [f"f{ring}_mhz" for ring in range(RINGS)]
+
+
+def table_lines(seed, rows):
+    lines = []
+    for condition, statistics, f in rows:
+        fields = [str(seed), condition.name, f"{condition.vdd:.2f}", f"{condition.temp:g}",
+                  f"{statistics['timepoints']:.0f}", f"{statistics['rejected']:.0f}", f"{statistics['cpu_s']:.2f}"]
+        lines.append(" ".join(fields + [f"{value / 1e6:.6f}" for value in f]))
+    return lines
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(
+        prog="chip.py",
+        description="One mismatch chip of the macro's analog part at nominal, at the four supply and "
+                    "temperature extremes and at nominal again, in one ngspice process. Prints one "
+                    "row of ring frequencies (MHz) a condition, then the draw check.")
+    top.add_argument("seed", type=int, help="chip number, 0 for the nominal chip")
+    top.add_argument("--range", choices=sorted(TIMING), default="low")
+    top.add_argument("--folder", type=Path, help="run folder (default build/mc/RANGE/chipSEED)")
+    top.add_argument("--settle", type=quantity, help="settle time after ring_en, such as 100n")
+    top.add_argument("--window", type=quantity, help="measurement window, such as 200n")
+    top.add_argument("--step", type=quantity, help="largest time step, such as 1n (default a fiftieth of the run)")
+    top.add_argument("--header", type=Path, help="file of model lines to include instead of the kit's")
+    top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
+    top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
+                                       "(default xmu=0.49)")
+    top.add_argument("--keep", action="store_true", help="keep the waveform files")
+    args = top.parse_args(argv)
+
+    timing = TIMING[args.range]
+    timing = Timing(timing.enable, args.settle or timing.settle, args.window or timing.window, args.step or timing.step)
+    folder = args.folder or ROOT / "build" / "mc" / args.range / f"chip{args.seed}"
+    header = [f".include {args.header.resolve()}"] if args.header else None
+    netlist = [path.resolve() for path in args.netlist] if args.netlist else None
+    if args.seed < 0:
+        top.error("seed must be 0 or more")
+
+    try:
+        rows, cpu, drift = simulate(args.seed, folder, timing, args.range == "high", header, netlist,
+                                    args.options, args.keep)
+    except ChipError as error:
+        print(f"chip.py: chip {args.seed}: {error}", file=sys.stderr)
+        return 1
+
+    print(" ".join(COLUMNS))
+    print("\n".join(table_lines(args.seed, rows)))
+    verdict = "kept" if drift <= DRAW_TOLERANCE else "FAILED"
+    print(f"chip {args.seed}: {cpu:.1f} CPU s, repeat within {drift:.2e} of the first run, draw {verdict}")
+    return 0 if drift <= DRAW_TOLERANCE else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

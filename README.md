@@ -5,9 +5,12 @@ current-starved three-stage rings run for a window of the 8 MHz bench clock, eac
 its own 12-bit saturating counter, and bit i of the 16-bit response is 1 when ring i counted
 more than ring i+1. Every starving transistor works in weak inversion and is biased from a PTAT
 beta multiplier on rppd, so the threshold mismatch of the starving devices sets the order of the
-rings, and supply and reference current cancel in every comparison. The macro runs from 1.08 V
-to 1.32 V and from 0 C to 70 C. The low range (near 20 MHz, 256 cycles) serves authentication in
-the field, and the high range (near 200 MHz, 32 cycles) is read in production test.
+rings. Supply and reference current move every ring of a chip together, but not exactly: over
+the supply and temperature extremes each ring moves by its own amount with a sigma of 0.5% to
+0.9%, against a spread of about 8% between neighbours (`make mc`, below). The macro runs from
+1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13 MHz on the drawn array
+against a target near 20 MHz) serves authentication in the field, and the high range (32
+cycles, about 140 MHz) is read in production test.
 
 ```
          VDDA                                                      VDDD
@@ -27,22 +30,25 @@ the field, and the high range (near 200 MHz, 32 cycles) is read in production te
 
 ## Results
 
-Every figure below comes from the schematic, which means transistors with the kit's computed
-junction areas and the estimated wire loads written in the netlists. Nothing is drawn or
-extracted yet, and no figure comes from a model. The figures are from the CI run
-(`signoff run signoff/rhoprint.toml`), and a figure from another run names its command.
+The figures below come from the schematic (transistors with the kit's computed junction areas)
+or from the extracted ring array, as the Source column says. Once the array is drawn, every bench
+that places rp_array simulates its extracted netlist, with the bias, the mirror and the
+standard cells as schematics. The spread bench and `make mc` place rp_ring themselves and stay
+schematic. No figure comes from a model. Figures name the run that made them: CI is
+`signoff run` in the CI run of .ci/run, and a single bench is
+`signoff sim signoff/rhoprint.toml BENCH --corner CORNER`.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.9 uA | schematic, current bench |
-| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.9, 6.3, 32.9 uA (missed at typ and fast) | schematic, current bench |
-| powerdown_current | at most 100 nA | fast | 45.8 nA | schematic, powerdown bench |
-| enable_settle | at most 2 us | slow | 0.75 us | schematic, settle bench |
-| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 9.95, 8.07, 11.28 | schematic, ratio bench |
-| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 6.9% (mean 20.65 MHz, 16.4 to 22.9 MHz) | schematic, spread bench |
-| startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.76 and 0.30, 1.00 and 0.41, 0.44 and 0.21 us | schematic, startup bench |
-| function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x05aa and 0x84a9) | schematic, macro bench |
-| function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs | schematic, macro bench |
+| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.55 uA | extracted array, CI (current bench) |
+| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.55, 7.34, 23.44 uA (missed at typ and fast) | extracted array, CI |
+| powerdown_current | at most 100 nA | fast | 45.4 nA | extracted array, CI |
+| enable_settle | at most 2 us | slow | 1.37 us | extracted array, CI |
+| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 10.47 to 10.53, 8.24 to 8.29, 11.80 to 11.84 | extracted array, CI |
+| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 6.99% (mean 22.80 MHz, 19.37 to 26.33 MHz) | schematic, CI (spread bench) |
+| startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.66 and 0.30, 1.00 and 0.41, 0.50 and 0.21 us | schematic, CI |
+| function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x4a87 and 0x520c), every count equal to its edge count | extracted array, CI (macro bench) |
+| function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs, every count equal to its edge count (middle ring 12, 10 and 15 counts low, 137, 86 and 181 high) | extracted array, CI |
 | uniqueness, ber, model_agreement | | | not built | pending |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | not built | pending |
 
@@ -50,24 +56,49 @@ Other figures of the same runs, for the datasheet:
 
 | Quantity | typ | slow | fast | Source |
 |---|---|---|---|---|
-| reference current | 163 nA | 134 nA | 211 nA | startup bench |
-| middle ring, low range | 21.0 MHz | 16.9 MHz | 23.5 MHz | current bench |
-| VDDD current, low range (17 clock buffers and their pin loads) | 20.7 uA | 13.6 uA | 32.4 uA | current bench |
-| counts of the middle ring, 8 cycles, low and high range | 21 and 213 | 17 and 138 | 24 and 277 | macro bench |
+| reference current | 163 nA | 134 nA | 210 nA | schematic, CI (startup bench) |
+| middle ring, low range | 12.99 MHz | 10.27 MHz | 15.32 MHz | extracted array, CI (current bench) |
+| VDDD current, low range (17 clock buffers and their pin loads) | 13.8 uA | 8.9 uA | 23.7 uA | extracted array, CI (current bench) |
+| VDDA current, low range, schematic array | 14.3 uA | | | schematic, `signoff sim ... current --corner typ --schematic` |
 
-The fast corner draws 32.9 uA in the low range against 12.9 uA typical, far more than its 12%
-higher frequency explains. The stretch row is missed there as well as at the typical corner. A
-hand run on the schematic (an ngspice deck outside the project, not committed) of one slice with
-its mirror, its clock buffer and an ideal reference at each corner's current, with the buffer's output inverter on a supply of its own, put most of the difference in
-that inverter: 1.25 uA at the fast corner against 0.24 uA typical, while the ring went from
-0.37 uA to 0.61 uA. It is crowbar current on the slow edge of the buffer's middle node, and it
-is the first item for the stretch row.
+The low range runs at 13.0 MHz on the extracted array against about 22 MHz on the schematic,
+because the drawn ring nodes carry 1.8 to 2.3 fF of wiring beside their 2.1 fF MIM
+(doc/failures.rst). A 256-cycle window therefore counts about 416 and not 640. This is listed in
+signoff/pending with its attempts.
 
-`make sim RANGE=low CORNER=typ CYCLES=32` counts 84 on every ring of the nominal chip, because 32 cycles of
-the 8 MHz clock are 4 us and the low-range rings run near 20 MHz. The specification's
-low-range window of 256 cycles gives 673 on every ring of the nominal chip, with no response bit
-in error (`make sim RANGE=low CORNER=typ CYCLES=256`, 1,653 CPU seconds and 30 minutes beside the
-CI run).
+`make mc SEEDS=4 RANGE=low` on chips 1 to 4 (schematic):
+
+| Quantity | Figure |
+|---|---|
+| mean ring frequency at nominal | 23.05 MHz |
+| spread across chips, sigma/mean of each ring, mean over rings | 5.88% (1.42% to 9.83%) |
+| within-chip figure, sigma of f(i) - f(i+1) over the mean | 8.18% (7.28% to 9.30%) |
+| draw check, repeated nominal run against the first | identical on every chip |
+
+Each ring's shift from nominal, mean and sigma over rings and chips:
+
+| Condition | Mean | Sigma |
+|---|---|---|
+| 1.08 V, 0 C | -1.43% | 0.79% |
+| 1.32 V, 0 C | -12.61% | 0.50% |
+| 1.08 V, 70 C | +19.92% | 0.93% |
+| 1.32 V, 70 C | +3.69% | 0.94% |
+
+The supply and the reference current move every ring of a chip together by up to 20%, but not
+by exactly the same amount: each ring moves by its own amount with a sigma of 0.5% to 0.9%,
+against a within-chip spread of about 8%. That spread of shifts is what flips a bit at an
+extreme.
+
+`make isolation SEED=1` (schematic, 26.6 CPU minutes) timed every ring of mismatch chip 1 from
+1.0 us to 2.5 us with all 17 running and again alone. The largest difference was 0.085%
+(ring 12), so the rings no longer pull one another through vbn and vbp (before the decoupling it
+was 10.2%, ring 8).
+
+A supply dip of VDDA to 0.6 V for 1 us with bias_en high is below the specified supply. The
+startup bench runs it and reports it without a row: the reference fell to 6 nA at the slow corner
+and came back within 5% 0.38 us after the supply returned (0.35 us at the fast corner), so an
+evaluation that overlaps such a dip counts short, and the next one is correct. The crossings of
+process, passives, supply and temperature are in doc/crossings.rst.
 
 ## Use
 
@@ -78,19 +109,55 @@ make sim RANGE=low CORNER=typ CYCLES=32   # whole macro on transistors for one w
 make test                                 # everything that CI runs (.ci/run calls it)
 ```
 
-RANGE is low or high, CORNER is typ, slow or fast, and CYCLES is 1 to 511. Any other value
-stops with a message before anything is simulated. `make sim` runs the macro bench (benches/macro.sp)
-through signoff on the nominal chip, with no mismatch, and prints a table of the counts, the
-response and the number of response bits that disagree with the counts. Every ring of the
-nominal chip counts the same, so its response is 0x0000. The two mismatch chips of the
-function_typ row give real fingerprints (0x05aa for the first seed).
+RANGE is low or high, CORNER is typ, slow or fast, CYCLES is 1 to 511, and SEED is 0 (the
+nominal chip, the default) or a mismatch chip from 1 to 40. Any other value stops with a message
+before anything is simulated. `make sim` runs the macro bench (benches/macro.sp) through signoff
+and prints each ring's count beside the rising edges of its clock-buffer output inside the
+window, then the response and the number of errors. It fails when a response bit disagrees with
+the counts, or when a ring counted 0 or more than 2 away from its edges. Chip n is the kit's
+mismatch draw with seed n. signoff draws at least two chips in order beside one nominal run, so
+SEED=1 also simulates chip 2 and the nominal chip, and SEED=n simulates chips 1 to n.
 
-The other targets of the specification (`make mc`, `make puf`, `make layout`, `make drc`,
-`make lvs`, `make pex` and `make model-check`) are not built yet. They stop with an error and
-are listed in signoff/pending.
+Every ring of the nominal chip counts the same, so its response is 0x0000. A mismatch chip gives
+a real fingerprint. `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1` (schematic array, before the
+array was drawn, 3,840 CPU s for its three runs) printed:
+
+| Ring | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Count | 74 | 72 | 82 | 81 | 88 | 85 | 83 | 78 | 81 | 74 | 75 | 85 | 79 | 87 | 80 | 75 | 80 |
+| Edges | 74 | 72 | 82 | 81 | 88 | 85 | 83 | 78 | 81 | 74 | 75 | 85 | 79 | 87 | 80 | 75 | 80 |
+| Bit | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 1 | 0 | |
+
+The response was 0x6975 with 0 errors.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make mc SEEDS=40 RANGE=low` | mismatch chips of the analog part, described below (FIRST= for the first seed, JOBS= for fewer at once, RANGE=high too) |
+| `make isolation SEED=1` | each ring of one mismatch chip with all 17 running against the same ring alone, 18 runs |
+| `make layout` | draws the ring array into build/layout/rp_array.gds |
+| `make drc` | the kit's DRC through signoff, then scripts/layout_rules.py (LU.b and wide-metal spacing) |
+| `make lvs` | LVS of the drawn array through signoff |
+| `make pex` | extracts the array with `signoff extract` into build/extracted/rp_array.spice |
+
+`make mc` simulates mismatch chips of the analog part (spice/rp_macro.sp with its clock buffers
+on VDDD), one ngspice process a chip and one chip a core. Chip n takes the kit's mismatch
+sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) with `.option seed=n`, and chip
+0 is the nominal chip. Each chip starts from the bias operating point, raises ring_en at 5 ns and
+times every ring from 205 ns to 405 ns (65 ns to 105 ns in the high range) at 1.2 V and 27 C, at
+1.08 V and 1.32 V at 0 C and 70 C, and at 1.2 V and 27 C again. The repeated run must give the
+same frequencies within 1e-4, which shows that the mismatch draw was kept. The frequencies by
+chip, condition and ring go to build/mc/RANGE/freq.txt, and the command prints the spread across
+chips, the within-chip figure, each chip's CPU time and draw check, and each ring's shift at each
+extreme. It exits non-zero when a chip fails. SETTLE= and WINDOW= change the timing, and the
+window must hold three rising edges of the slowest ring.
+
+`make puf` and `make model-check` are not built yet. They stop with an error and are listed in
+signoff/pending.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under
-PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and pytest, and
+PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk, and
 `signoff`, the sign-off command that judges every row of the specification. `signoff run`
 ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which CI prints at the end of its run.
@@ -123,12 +190,26 @@ earliest, and a start held high across reset is not an edge.
 | Block | File | Contents |
 |---|---|---|
 | rp_bias | spice/rp_bias.sp | beta multiplier, K = 8, NMOS drain cascodes, twelve rppd segments (about 375 kohm), start-up injector, power-down clamps |
-| rp_mirror | spice/rp_mirror.sp | 4u/4u input diode and bank (1 unit, or 12 in the high range), vbn and vbp diodes built as 4 by 4 stacks of the 0.5/0.5 starving device |
-| rp_ring | spice/rp_ring.sp | starved NAND and two starved inverters, one starving NMOS and PMOS a stage, 2.1 fF MIM load on each ring node, restoring buffer, enable clamps |
-| rp_array | spice/rp_array.sp | 17 slices and a disabled dummy at each end (generated by scripts/gen_netlists.py) |
+| rp_mirror | spice/rp_mirror.sp | 2u/2u input diode and bank (6 units, or 72 in the high range), vbn and vbp diodes built as four in series of 24 fingers of the 0.5/0.5 starving device, so they carry six times the ring current, and 1 pF of MIM decoupling on each line |
+| rp_ring | spice/rp_ring.sp | starved NAND and two starved inverters, one starving NMOS and PMOS a stage, 2.1 fF MIM load on each ring node, restoring buffer with a starved first stage and a three-high stacked output inverter, enable clamps |
+| rp_array | spice/rp_array.sp, layout/rp_array.py | 17 slices and a disabled dummy at each end (netlist generated by scripts/gen_netlists.py, layout drawn by layout/rp_array.py) |
 | rp_analog | spice/rp_analog.sp | bias, mirror and array |
 | rp_macro | spice/rp_macro.sp | analog part with the enable drivers and one sg13g2_buf_1 clock buffer on each ro (generated by scripts/gen_netlists.py) |
 | logic | rtl/*.sv | rp_seq, rp_counter, rp_compare, rp_readout, and rp_logic, which is also the d_cosim top |
+
+The vbn and vbp lines are held stiff because every ring edge kicks them through the starving
+devices' gate-to-drain capacitance. With the lines held by their diodes alone, the rings of a
+mismatch chip pulled one another by up to 10%. The diodes charge the decoupling at six times the
+ring current at every enable, which keeps enable_settle at 1.21 us at the slow corner (settle
+bench, schematic), against 0.75 us without decoupling.
+
+The drawn array is 257.89 um by 8.21 um, with the slices at a pitch of 13.51 um, NMOS and PMOS
+rows facing each other across the minimum NWell gap, and vbn, vbp, en and both supplies as
+straight rails along the row (doc/rp_array_layout.png, drawn by layout/rp_array_png.py). It has
+zero DRC errors in the kit's deck and matches its netlist in LVS (`signoff run
+signoff/rp_array.toml`). scripts/layout_rules.py measures two of the kit's rules on it
+independently: every N+ area outside an NWell lies within 3.84 um of a substrate tie (LU.b allows
+20 um), and no wide-metal spacing rule is broken.
 
 The unit starving current is 165 nA at 27 C, below the 220 nA of the first estimate, because
 each stage of this ring conducts through both halves during its slow input edge. A hand run of
@@ -139,25 +220,41 @@ review of the plan and of these changes is in doc/design_review.rst.
 
 Each bench is a plain ngspice deck in benches/, run by signoff with the kit's models at each
 corner of its rows. Python post scripts (scripts/measure.py) turn the waveforms of settle, ratio,
-spread and macro into figures. The CPU times below are those of the CI run, sampled from the
-process table every 10 s, with 8 runs in parallel on 8 cores (and two `make sim` runs beside
-them), so they are about twice the time of a run on an idle machine.
+spread and macro into figures. The macro bench compares each ring's count with the rising edges
+of its clock-buffer output (ck0 to ck16, through half of VDDD) inside the window, from the same
+run, and a ring more than 2 counts off, or at 0, adds to macro.resp_errors. The 2 counts cover
+the two-flop window synchroniser in each ring's domain. The spread, ratio and current benches
+start with the bias at its operating point and raise ring_en at 5 ns.
 
-| Bench | Runs in CI | CPU per run | CPU in all |
-|---|---|---|---|
-| macro, low range, 8 cycles (function) | 3 | 222 to 269 s | 742 s |
-| macro, high range, 8 cycles (function) | 3 | 605 to 1307 s | 2830 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 1612 to 1673 s | 3285 s |
-| spread, one frequency run a seed | 40 | 32 to 48 s | 1602 s |
-| ratio | 3 | 251 to 502 s | 1206 s |
-| current | 3 | 169 to 215 s | 578 s |
-| settle | 1 | 107 s | 107 s |
-| powerdown | 1 | 71 s | 71 s |
-| startup | 3 | under 10 s | 12 s |
-| planted faults (startup at 3 corners, one Icarus bench) | 2 | | 9 s of wall time |
+The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
+.ci/run on 8 cores, where each ngspice process had a core to itself, so its analysis time is its
+CPU time. Benches that run the array simulate the extracted netlist.
 
-The whole of `.ci/run` took 179 CPU minutes and 38.6 minutes of wall time on 8 cores, against an
-aim of 30 minutes. The high-range macro run at the fast corner (1307 s) and the low-range
-32-cycle macro runs are the longest single runs, and they set the wall time. One high-range
-macro run and one frequency run are the two timed items: 605 to 1307 CPU seconds and 32 to 48
-CPU seconds. `make sim RANGE=low CORNER=typ CYCLES=32` took 408 CPU seconds and 8.3 minutes.
+| Bench | Runs in CI | Timepoints | CPU per run | CPU in all |
+|---|---|---|---|---|
+| macro, low range, 8 cycles (function) | 3 | 19,545 to 30,012 | 218 to 375 s | 891 s |
+| macro, high range, 8 cycles (function) | 3 | 41,818 to 255,838 | 600 to 3,545 s | 6,391 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 90,902 and 95,731 | 1,264 and 1,333 s | 2,597 s |
+| spread, one frequency run a seed | 40 | 1,521 to 1,591 | 17 to 31 s | 872 s |
+| ratio | 3 | 15,022 to 70,644 | 267 to 1,232 s | 2,203 s |
+| current | 3 | 14,054 to 18,693 | 230 to 331 s | 835 s |
+| settle, powerdown, startup | 5 | | not timed in CI | |
+| planted faults (start-up injector at 3 corners, two logic faults, the layout fault) | 4 | | 579 s of wall time for the three of rhoprint, 2 s for the layout fault | |
+| rp_array configuration (DRC, LVS, extraction, current at typ, layout fault) | 1 | | 265 s of wall time | |
+
+The high-range macro run at the fast corner (255,838 timepoints) is the longest single run, and
+the extracted array takes two and a half times the timepoints of the schematic in the high range
+(161,500 against about 65,000 at typ). The whole of `.ci/run` took 251.8 CPU minutes and 85
+minutes of wall time on 8 cores, as it printed at its end, against a budget of 150 CPU minutes.
+A machine with 2 cores could not finish it within CI's 120 minutes, and this is listed in
+signoff/pending.
+
+Runs outside CI:
+
+| Command | CPU |
+|---|---|
+| `make mc SEEDS=4 RANGE=low`, a chip of six 405 ns conditions | 157 to 186 s a chip (three side by side), 1,450 to 1,800 timepoints and 25 to 35 s a condition |
+| `make mc SEEDS=1 RANGE=high`, six 105 ns conditions | 167 s |
+| `make isolation SEED=1`, 18 runs of 2.5 us | 26.6 CPU minutes, 11.4 minutes on 3 cores |
+| `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, three macro runs | 3,840 s (schematic array) |
+| `make sim RANGE=low CORNER=typ CYCLES=32`, nominal chip | 357 s (schematic array) |
