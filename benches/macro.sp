@@ -103,6 +103,11 @@ xmacro vdda vddd 0 bias_en_d ring_en_d range_hi_d
 vfrom window_from 0 {t_from}
 vto window_to 0 {t_to}
 
+* integration
+* trtol back at its default of 7, which ngspice lowers to 1 for any circuit with xspice devices.
+* that takes about 40% off a high-range run. trapezoidal integration took another 30% but once
+* rejected a step after the logic had run past it (time reversal in the icarus shim), which
+* voids the run
 .option method=gear
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
@@ -116,6 +121,7 @@ vto window_to 0 {t_to}
 .tran 0.2n {t_stop} {t_from - 20n} 0.5n
 
 .control
+set xtrtol=7
 run
 rusage all
 set wr_vecnames

@@ -10,47 +10,51 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * logic-side drives
-* low range with the bias on from the operating point and the rings from 5 ns, then both enables
-* drop and the high range starts at 1.8 us, as two evaluations do, because the bank's gates would
-* otherwise take charge from ibias while running. every drive comes through 1 kohm into 20 fF
-vbias bias_src 0 pwl(0 {vddd} 1.5u {vddd} 1.501u 0 1.8u 0 1.801u {vddd})
+* each range starts with the bias at its operating point and the rings from 5 ns. the high range
+* gets its own operating point through alterparam, as an evaluation sets the range before enable,
+* because switching the bank while running moves charge from ibias into the high-range gates.
+* every drive comes through 1 kohm into 20 fF
+.param hi=0
+vbias bias_src 0 {vddd}
 rbias bias_src bias_d 1k
 cbias bias_d 0 20f
-vring ring_src 0 pwl(0 0 5n 0 6n {vddd} 1.5u {vddd} 1.501u 0 1.8u 0 1.801u {vddd})
+vring ring_src 0 pwl(0 0 5n 0 6n {vddd})
 rring ring_src ring_d 1k
 cring ring_d 0 20f
-vrange range_src 0 pwl(0 0 1.6u 0 1.601u {vddd})
+vrange range_src 0 {hi*vddd}
 rrange range_src range_hi_d 1k
 crange range_hi_d 0 20f
 
 xmacro vdda vddd 0 bias_d ring_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
-.option method=gear
+* integration
+* at 0.5 ns steps a lone high-range ring ran 1.2% slow with trapezoidal integration and 3% slow with
+* gear, against a run at 0.02 ns. the high range is therefore run at 0.1 ns steps (0.07% slow), and
+* the low range, within 0.05% at 0.5 ns, keeps those
+.option method=trap xmu=0.49
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control
-tran 0.2n 4.3u 0 0.5n
-rusage all
-let ro0 = v(xmacro.ro0)
-let ro1 = v(xmacro.ro1)
-let ro2 = v(xmacro.ro2)
-let ro3 = v(xmacro.ro3)
-let ro4 = v(xmacro.ro4)
-let ro5 = v(xmacro.ro5)
-let ro6 = v(xmacro.ro6)
-let ro7 = v(xmacro.ro7)
-let ro8 = v(xmacro.ro8)
-let ro9 = v(xmacro.ro9)
-let ro10 = v(xmacro.ro10)
-let ro11 = v(xmacro.ro11)
-let ro12 = v(xmacro.ro12)
-let ro13 = v(xmacro.ro13)
-let ro14 = v(xmacro.ro14)
-let ro15 = v(xmacro.ro15)
-let ro16 = v(xmacro.ro16)
 set wr_vecnames
 set wr_singlescale
-wrdata ratio.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 ro16
+
+* low range
+tran 0.2n 1.4u 0 0.5n
+rusage all
+foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let ro$ring = v(xmacro.ro$ring)
+end
+wrdata ratio_low.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 ro16
+
+* high range
+alterparam hi=1
+reset
+tran 0.05n 0.6u 0 0.1n
+rusage all
+foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let ro$ring = v(xmacro.ro$ring)
+end
+wrdata ratio_high.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 ro16
 .endc
 .end

@@ -117,7 +117,7 @@ Ring frequency
      - 18.06 MHz
    * - fast
      - ``--at vdd=1.08 --at vddd=1.08``
-     - 30.48 MHz
+     - 30.49 MHz
    * - ff_wcs
      -
      - 19.50 MHz
@@ -132,7 +132,9 @@ High-to-low ratio
 -----------------
 
 The ratio bench was run on the schematic at the crossings (``signoff sim
-signoff/crossings/rhoprint_crossings.toml ratio --corner CORNER --schematic``).
+signoff/crossings/rhoprint_crossings.toml ratio --corner CORNER --schematic``). Each range
+starts from its own operating point, and the nominal rings of the schematic run in step, so one
+figure holds for every ring.
 
 .. list-table::
    :header-rows: 1
@@ -141,23 +143,23 @@ signoff/crossings/rhoprint_crossings.toml ratio --corner CORNER --schematic``).
      - Options
      - hl_ratio, every ring
    * - fast
+     - (1.32 V, 70 C)
+     - 12.47
+   * - fast
      - ``--at vdd=1.08 --at vddd=1.08``
-     - 11.589 to 11.590
+     - 11.74
    * - ff_wcs
      -
-     - 12.053 to 12.054
+     - 12.25
    * - ss_bcs
      -
-     - 7.934 to 7.934
+     - 8.06
 
 Every crossing stays inside the 6 to 14 of the hl_ratio row. Fast transistors at 1.08 V give
-30.5 MHz in the low range and about 353 MHz in the high range, so a high-range window of 96
+30.5 MHz in the low range and about 358 MHz in the high range, so a high-range window of 96
 cycles can pass 4095 counts there, and sat reports it. The specified high-range window of 32
-cycles counts about 1,130.
+cycles counts about 1,430 (schematic).
 
-On the schematic, the ratio bench at the fast corner itself (1.32 V, 70 C) stops with
-'timestep too small' within 2.2 us of the high range's start, at a node of the enable drivers. A
-high-range run with the mirror's two 1 pF decoupling capacitors left out ran through, and so
-did the same bench with the extracted array, which CI runs (hl_ratio 11.80 to 11.84). The kit's
-MIM model puts 55 mohm in series with its capacitance, and this integration failure is not yet
-understood.
+An earlier form of the ratio bench, which restarted the high range after the low-range window and
+used gear integration, stopped with 'timestep too small' at the fast corner on the schematic, at a
+node of the enable drivers. The present bench ran through there.

@@ -192,3 +192,31 @@ Ring 8 now carries 2.33 fF (n1), 2.24 fF (n2), 1.77 fF (n3) and 0.66 fF (mid), a
 ring runs at 13.0 MHz (extracted). About 0.9 fF of each ring node is the hookup of its MIM, so
 the low range still runs about 40% below its target. The next step is a circuit change, a smaller
 or no MIM on each ring node now that the wiring loads it, or more starving current.
+
+High range read slow by the integration
+---------------------------------------
+
+With the ratio bench started from the operating point, the extracted nominal array ran at
+132.6 MHz in the high range for 1.2 us and then rose, ring by ring, to about 137 MHz, while vbn,
+vbp and ibias stayed within 0.1 mV. The same ring running alone stayed at 132.1 MHz for 3 us. The
+rise was numerical. The nominal rings start in phase and share their edges, so gear integration
+took steps of up to 0.5 ns, and as the rings drifted apart every ring's edges forced short steps
+on the others. A lone ring 8 (hand runs on the extracted array, typical) read 132.1 MHz with gear
+at 0.5 ns, 133.3 MHz with reltol=1e-4, 134.6 MHz with trapezoidal integration at 0.5 ns,
+136.14 MHz with trapezoidal integration at 0.1 ns and 136.23 MHz with gear at 0.02 ns. In the low
+range the same ring read within 0.05% of its 0.05 ns figure at 0.5 ns with either method.
+
+Fix: the ratio bench runs trapezoidal integration and the high range at a 0.1 ns step limit. The
+macro bench keeps gear integration at 0.5 ns, because its rows compare each count with its own
+ring's edges, so its high-range counts of the nominal chip can read up to 3% low.
+
+Logic run past a rejected step
+------------------------------
+
+With trapezoidal integration and trtol at 7 in the macro bench, the low-range run at the slow
+corner printed 'time reversal' from the Icarus shim twice near 4.06 us. ngspice had rejected an
+analog step after the logic had already been advanced to its end, by 16 ps and 38 ps, and d_cosim
+cannot take a step back. signoff voids any run that prints an error.
+
+Fix: the macro bench uses gear integration with trtol at 7. The same run then passed without the
+message, in 172 CPU s against 260 s.

@@ -213,14 +213,12 @@ def worst_settle(data, vth, enable, final_window=None):
     return max(times)
 
 
-def ring_ratios(data, vth, low_window, high_window):
-    if low_window[1] > high_window[0]:
-        raise MeasureError("the low-range window must end before the high-range window starts")
+def ring_ratios(low, high, vth, low_window, high_window):
     ratios = []
-    for ring, voltage in enumerate(ring_columns(data)):
+    for ring, (v_low, v_high) in enumerate(zip(ring_columns(low), ring_columns(high))):
         try:
-            f_low = frequency(data["time"], voltage, vth, *low_window)
-            f_high = frequency(data["time"], voltage, vth, *high_window)
+            f_low = frequency(low["time"], v_low, vth, *low_window)
+            f_high = frequency(high["time"], v_high, vth, *high_window)
         except MeasureError as error:
             raise MeasureError(f"ro{ring}: {error}")
         ratios.append(f_high / f_low)
@@ -319,7 +317,7 @@ def command_settle(args):
 
 
 def command_ratio(args):
-    ratios = ring_ratios(load(args, args.file), args.vth, args.low, args.high)
+    ratios = ring_ratios(load(args, args.low_file), load(args, args.high_file), args.vth, args.low, args.high)
     return [("hl_ratio", ratio) for ratio in ratios]
 
 
@@ -365,8 +363,9 @@ def parser():
 
     ratio = commands.add_parser("ratio", parents=[edges],
                                 help="high-range over low-range frequency, one hl_ratio line per ring",
-                                description="One record, low range first and high range after it.")
-    ratio.add_argument("file")
+                                description="One record of each range, from the same sample.")
+    ratio.add_argument("low_file")
+    ratio.add_argument("high_file")
     ratio.add_argument("--low", nargs=2, type=quantity, required=True, metavar=("FROM", "TO"),
                        help="low-range window (s)")
     ratio.add_argument("--high", nargs=2, type=quantity, required=True, metavar=("FROM", "TO"),

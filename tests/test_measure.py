@@ -62,17 +62,24 @@ def test_frequency_fails_on_stopped_or_flat_ring():
 
 
 def test_ratio_is_high_over_low():
-    t = np.arange(0, 2e-6, DT / 2)
-    data = {"time": t}
+    t = np.arange(0, 1e-6, DT / 2)
+    low, high = {"time": t}, {"time": t}
     for ring in range(17):
-        low = clipped_sine(t, F_LOW * (1 + 0.01 * ring))
-        high = clipped_sine(t, 10 * F_LOW * (1 + 0.02 * ring))
-        data[f"ro{ring}"] = np.where(t < 1e-6, low, high)
+        low[f"ro{ring}"] = clipped_sine(t, F_LOW * (1 + 0.01 * ring))
+        high[f"ro{ring}"] = clipped_sine(t, 10 * F_LOW * (1 + 0.02 * ring))
     expected = [10 * (1 + 0.02 * ring) / (1 + 0.01 * ring) for ring in range(17)]
-    ratios = measure.ring_ratios(data, VDD / 2, (0.1e-6, 0.9e-6), (1.1e-6, 1.99e-6))
-    assert ratios == pytest.approx(expected, rel=1e-3)
-    with pytest.raises(MeasureError, match="must end before"):
-        measure.ring_ratios(data, VDD / 2, (1.1e-6, 1.99e-6), (0.1e-6, 0.9e-6))
+    window = (0.1e-6, 0.9e-6)
+    assert measure.ring_ratios(low, high, VDD / 2, window, window) == pytest.approx(expected, rel=1e-3)
+    swapped = measure.ring_ratios(high, low, VDD / 2, window, window)
+    assert swapped == pytest.approx([1 / ratio for ratio in expected], rel=1e-3)
+
+
+def test_ratio_names_a_stopped_ring():
+    t = np.arange(0, 1e-6, DT / 2)
+    low = {"time": t, **{f"ro{ring}": clipped_sine(t, F_LOW) for ring in range(17)}}
+    high = dict(low, ro5=np.zeros_like(t))
+    with pytest.raises(MeasureError, match="ro5"):
+        measure.ring_ratios(low, high, VDD / 2, (0.1e-6, 0.9e-6), (0.1e-6, 0.9e-6))
 
 
 # settle
