@@ -25,6 +25,7 @@ xmacro vdda vddd 0 enable enable range_hi_d
 
 .control
 tran 0.2n 3.5u 0 0.5n
+rusage all
 meas tran ion avg i(vdda) from=0.6u to=1u
 meas tran ioff avg i(vdda) from=2.5u to=3.5u
 meas tran ioff_early avg i(vdda) from=1.5u to=2.5u

@@ -31,7 +31,7 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 * integration
 * at 0.5 ns steps a lone high-range ring ran 1.2% slow with trapezoidal integration and 3% slow with
 * gear, against a run at 0.02 ns. the high range is therefore run at 0.1 ns steps (0.07% slow), and
-* the low range, within 0.05% at 0.5 ns, keeps those
+* the low range, within 0.05% at 0.5 ns, keeps that limit
 .option method=trap xmu=0.49
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 

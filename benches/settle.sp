@@ -24,6 +24,7 @@ xmacro vdda vddd 0 enable enable range_hi_d
 
 .control
 tran 0.2n 4.1u 0 0.5n
+rusage all
 let ro0 = v(xmacro.ro0)
 let ro1 = v(xmacro.ro1)
 let ro2 = v(xmacro.ro2)

@@ -30,6 +30,7 @@ xmirror_c vdda_c 0 en_c 0 load_c vbn_c vbp_c rp_mirror
 .control
 save i(vsense_a) i(vsense_b) i(vsense_c) i(vcell_a) v(en_a) v(vdda_a) v(vdda_b)
 tran 2n 8u
+rusage all
 
 let iload_a = i(vsense_a)
 let iload_b = i(vsense_b)

@@ -149,11 +149,12 @@ now covers it. Figures come from the schematic unless they name the extracted ar
      - serious
      - One chip bench (`make mc`) runs a chip's 17 rings at five conditions in one ngspice
        process from the bias operating point, with the first condition repeated as the draw
-       check. The spread, ratio and current benches start from the bias operating point, and the
-       macro bench's idle phases were cut (8 low-range cycles 347 to 232 CPU s, 8 high-range
-       cycles 1,167 to 992 CPU s, schematic). A chip still costs 157 to 186 CPU s against 90,
-       and the whole of CI took 251.8 CPU minutes against 150, most of it in the high-range
-       macro runs on the extracted array. Both are in signoff/pending.
+       check. The spread, ratio and current benches start from the bias operating point, the
+       spread bench places the middle slice alone, and the macro bench's idle phases were cut.
+       ngspice lowers trtol to 1 for circuits with XSPICE devices. The macro bench sets it back
+       to 7, which halved its high-range runs on the extracted array (fast corner 3,545 to
+       1,809 CPU s). The whole of CI took 121.8 CPU minutes against 150. A chip still costs
+       157 to 186 CPU s against 90, which is in signoff/pending.
      - README cost table, the time that .ci/run prints at its end.
    * - R1
      - vbn is held by its diode stack alone, with a pole near 6 MHz, and every ring edge kicks it.

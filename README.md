@@ -10,7 +10,7 @@ the supply and temperature extremes each ring moves by its own amount with a sig
 0.9%, against a spread of about 8% between neighbours (`make mc`, below). The macro runs from
 1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13 MHz on the drawn array
 against a target near 20 MHz) serves authentication in the field, and the high range (32
-cycles, about 140 MHz) is read in production test.
+cycles, about 136 MHz) is read in production test.
 
 ```
          VDDA                                                      VDDD
@@ -40,12 +40,12 @@ schematic. No figure comes from a model. Figures name the run that made them: CI
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.55 uA | extracted array, CI (current bench) |
-| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.55, 7.34, 23.44 uA (missed at typ and fast) | extracted array, CI |
+| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.57 uA | extracted array, CI (current bench) |
+| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.57, 7.36, 23.46 uA (missed at typ and fast) | extracted array, CI |
 | powerdown_current | at most 100 nA | fast | 45.4 nA | extracted array, CI |
 | enable_settle | at most 2 us | slow | 1.37 us | extracted array, CI |
-| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 10.47 to 10.53, 8.24 to 8.29, 11.80 to 11.84 | extracted array, CI |
-| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 6.99% (mean 22.80 MHz, 19.37 to 26.33 MHz) | schematic, CI (spread bench) |
+| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 10.39 to 10.51, 8.43 to 8.44, 11.68 to 11.82 | extracted array, CI |
+| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 7.11% (mean 22.87 MHz, 20.09 to 26.14 MHz) | schematic, CI (spread bench) |
 | startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.66 and 0.30, 1.00 and 0.41, 0.50 and 0.21 us | schematic, CI |
 | function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x4a87 and 0x520c), every count equal to its edge count | extracted array, CI (macro bench) |
 | function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs, every count equal to its edge count (middle ring 12, 10 and 15 counts low, 137, 86 and 181 high) | extracted array, CI |
@@ -57,8 +57,8 @@ Other figures of the same runs, for the datasheet:
 | Quantity | typ | slow | fast | Source |
 |---|---|---|---|---|
 | reference current | 163 nA | 134 nA | 210 nA | schematic, CI (startup bench) |
-| middle ring, low range | 12.99 MHz | 10.27 MHz | 15.32 MHz | extracted array, CI (current bench) |
-| VDDD current, low range (17 clock buffers and their pin loads) | 13.8 uA | 8.9 uA | 23.7 uA | extracted array, CI (current bench) |
+| middle ring, low range | 13.00 MHz | 10.28 MHz | 15.33 MHz | extracted array, CI (current bench) |
+| VDDD current, low range (17 clock buffers and their pin loads) | 14.2 uA | 9.0 uA | 24.2 uA | extracted array, CI (current bench) |
 | VDDA current, low range, schematic array | 14.3 uA | | | schematic, `signoff sim ... current --corner typ --schematic` |
 
 The low range runs at 13.0 MHz on the extracted array against about 22 MHz on the schematic,
@@ -119,16 +119,18 @@ mismatch draw with seed n. signoff draws at least two chips in order beside one 
 SEED=1 also simulates chip 2 and the nominal chip, and SEED=n simulates chips 1 to n.
 
 Every ring of the nominal chip counts the same, so its response is 0x0000. A mismatch chip gives
-a real fingerprint. `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1` (schematic array, before the
-array was drawn, 3,840 CPU s for its three runs) printed:
+a real fingerprint. `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1` (extracted array, 1,908 CPU s
+for its three runs) printed for chip 1:
 
 | Ring | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Count | 74 | 72 | 82 | 81 | 88 | 85 | 83 | 78 | 81 | 74 | 75 | 85 | 79 | 87 | 80 | 75 | 80 |
-| Edges | 74 | 72 | 82 | 81 | 88 | 85 | 83 | 78 | 81 | 74 | 75 | 85 | 79 | 87 | 80 | 75 | 80 |
-| Bit | 1 | 0 | 1 | 0 | 1 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 1 | 0 | |
+| Count | 55 | 52 | 49 | 46 | 48 | 50 | 51 | 51 | 49 | 49 | 47 | 50 | 49 | 51 | 51 | 47 | 50 |
+| Edges | 55 | 52 | 49 | 46 | 48 | 50 | 51 | 51 | 49 | 49 | 47 | 50 | 49 | 51 | 51 | 47 | 50 |
+| Bit | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | |
 
-The response was 0x6975 with 0 errors.
+The response was 0x4a87 with 0 errors. Equal counts give a 0 bit (rings 13 and 14), and the
+32-cycle window counts only about 50 at 13 MHz, so neighbours one or two counts apart are common.
+The specified 256-cycle window counts about eight times as many.
 
 Other targets:
 
@@ -151,7 +153,10 @@ same frequencies within 1e-4, which shows that the mismatch draw was kept. The f
 chip, condition and ring go to build/mc/RANGE/freq.txt, and the command prints the spread across
 chips, the within-chip figure, each chip's CPU time and draw check, and each ring's shift at each
 extreme. It exits non-zero when a chip fails. SETTLE= and WINDOW= change the timing, and the
-window must hold three rising edges of the slowest ring.
+window must hold three rising edges of the slowest ring. The high range is timed at a 0.25 ns
+step limit. A lone high-range ring read 1.2% slow at 0.5 ns and 0.07% slow at 0.1 ns against a
+0.02 ns run (doc/failures.rst), and the 0.25 ns setting has not been checked against a finer
+step.
 
 `make puf` and `make model-check` are not built yet. They stop with an error and are listed in
 signoff/pending.
@@ -226,28 +231,40 @@ run, and a ring more than 2 counts off, or at 0, adds to macro.resp_errors. The 
 the two-flop window synchroniser in each ring's domain. The spread, ratio and current benches
 start with the bias at its operating point and raise ring_en at 5 ns.
 
+The ratio bench runs each range from its own operating point, the high range through
+alterparam, and times the high range at a 0.1 ns step limit. At 0.5 ns a lone high-range ring
+read 1.2% slow with trapezoidal integration and 3% slow with gear (doc/failures.rst). The spread
+bench places the reference, the mirror and the middle slice alone, because a stopped slice draws
+only leakage from vbn and vbp. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE
+devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which halved its high-range
+runs.
+
 The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
 .ci/run on 8 cores, where each ngspice process had a core to itself, so its analysis time is its
-CPU time. Benches that run the array simulate the extracted netlist.
+CPU time. Benches that run the array simulate the extracted netlist. The settle, powerdown and
+startup benches printed no statistics in that run, so their rows come from single runs of the
+same decks (`signoff sim signoff/rhoprint.toml BENCH --corner CORNER`), as does the logic fault's
+macro run (`make sim RANGE=low CORNER=typ CYCLES=4` without the patch).
 
 | Bench | Runs in CI | Timepoints | CPU per run | CPU in all |
 |---|---|---|---|---|
-| macro, low range, 8 cycles (function) | 3 | 19,545 to 30,012 | 218 to 375 s | 891 s |
-| macro, high range, 8 cycles (function) | 3 | 41,818 to 255,838 | 600 to 3,545 s | 6,391 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 90,902 and 95,731 | 1,264 and 1,333 s | 2,597 s |
-| spread, one frequency run a seed | 40 | 1,521 to 1,591 | 17 to 31 s | 872 s |
-| ratio | 3 | 15,022 to 70,644 | 267 to 1,232 s | 2,203 s |
-| current | 3 | 14,054 to 18,693 | 230 to 331 s | 835 s |
-| settle, powerdown, startup | 5 | | not timed in CI | |
-| planted faults (start-up injector at 3 corners, two logic faults, the layout fault) | 4 | | 579 s of wall time for the three of rhoprint, 2 s for the layout fault | |
-| rp_array configuration (DRC, LVS, extraction, current at typ, layout fault) | 1 | | 265 s of wall time | |
+| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 342 to 1,809 s | 3,274 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 686 and 711 s | 1,396 s |
+| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 165 to 251 s | 618 s |
+| current | 3 | 10,528 to 12,721 | 143 to 190 s | 500 s |
+| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 122 to 187 s | 477 s |
+| settle | 1 | 10,848 | 137 s | 137 s |
+| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 111 s |
+| powerdown | 1 | 7,764 | 78 s | 78 s |
+| startup | 3 | 4,047 to 4,051 | 8 s | 25 s |
+| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 15,366 for the macro run | 8 s, 191 s | 388 s of wall time for the three |
+| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 167 s | 171 s of wall time for the spec, 12 s for the rest |
 
-The high-range macro run at the fast corner (255,838 timepoints) is the longest single run, and
-the extracted array takes two and a half times the timepoints of the schematic in the high range
-(161,500 against about 65,000 at typ). The whole of `.ci/run` took 251.8 CPU minutes and 85
-minutes of wall time on 8 cores, as it printed at its end, against a budget of 150 CPU minutes.
-A machine with 2 cores could not finish it within CI's 120 minutes, and this is listed in
-signoff/pending.
+The high-range macro run at the fast corner (119,550 timepoints, 1,809 CPU s) is the longest
+single run, and sets the wall time of the rhoprint configuration on a machine with enough cores.
+The whole of `.ci/run` took 121.8 CPU minutes and 43 minutes of wall time on 8 cores, as it
+printed at its end, against a budget of 150 CPU minutes, so a machine with 2 cores needs about an
+hour.
 
 Runs outside CI:
 
@@ -256,5 +273,5 @@ Runs outside CI:
 | `make mc SEEDS=4 RANGE=low`, a chip of six 405 ns conditions | 157 to 186 s a chip (three side by side), 1,450 to 1,800 timepoints and 25 to 35 s a condition |
 | `make mc SEEDS=1 RANGE=high`, six 105 ns conditions | 167 s |
 | `make isolation SEED=1`, 18 runs of 2.5 us | 26.6 CPU minutes, 11.4 minutes on 3 cores |
-| `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, three macro runs | 3,840 s (schematic array) |
-| `make sim RANGE=low CORNER=typ CYCLES=32`, nominal chip | 357 s (schematic array) |
+| `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, three macro runs | 1,908 s (nominal 419 s, chips 1 and 2 735 s and 754 s, three side by side) |
+| `make sim RANGE=low CORNER=typ CYCLES=32`, nominal chip | 419 s, 29,321 timepoints |
