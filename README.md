@@ -236,35 +236,36 @@ alterparam, and times the high range at a 0.1 ns step limit. At 0.5 ns a lone hi
 read 1.2% slow with trapezoidal integration and 3% slow with gear (doc/failures.rst). The spread
 bench places the reference, the mirror and the middle slice alone, because a stopped slice draws
 only leakage from vbn and vbp. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE
-devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which halved its high-range
-runs.
+devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which took about 40% off its
+high-range runs.
 
 The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
 .ci/run on 8 cores, where each ngspice process had a core to itself, so its analysis time is its
-CPU time. Benches that run the array simulate the extracted netlist. The settle, powerdown and
-startup benches printed no statistics in that run, so their rows come from single runs of the
-same decks (`signoff sim signoff/rhoprint.toml BENCH --corner CORNER`), as does the logic fault's
-macro run (`make sim RANGE=low CORNER=typ CYCLES=4` without the patch).
+CPU time. Benches that run the array simulate the extracted netlist. The logic fault's macro run
+is timed from a single run of the same command without the patch (`make sim RANGE=low
+CORNER=typ CYCLES=4`). The same runs took the same timepoints in an earlier CI run of the same
+benches but up to 20% less CPU time (121.8 CPU minutes in all), so the CPU seconds carry about
+that much machine-to-machine spread.
 
 | Bench | Runs in CI | Timepoints | CPU per run | CPU in all |
 |---|---|---|---|---|
-| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 342 to 1,809 s | 3,274 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 686 and 711 s | 1,396 s |
-| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 165 to 251 s | 618 s |
-| current | 3 | 10,528 to 12,721 | 143 to 190 s | 500 s |
-| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 122 to 187 s | 477 s |
-| settle | 1 | 10,848 | 137 s | 137 s |
-| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 111 s |
-| powerdown | 1 | 7,764 | 78 s | 78 s |
-| startup | 3 | 4,047 to 4,051 | 8 s | 25 s |
-| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 15,366 for the macro run | 8 s, 191 s | 388 s of wall time for the three |
-| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 167 s | 171 s of wall time for the spec, 12 s for the rest |
+| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 397 to 2,028 s | 3,698 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 824 and 875 s | 1,699 s |
+| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 163 to 301 s | 685 s |
+| current | 3 | 10,528 to 12,721 | 153 to 191 s | 509 s |
+| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 127 to 192 s | 488 s |
+| settle | 1 | 10,848 | 134 s | 134 s |
+| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 119 s |
+| powerdown | 1 | 7,764 | 73 s | 73 s |
+| startup | 3 | 4,047 to 4,051 | 8 to 10 s | 26 s |
+| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 4,043 to 4,050, and 15,366 for the macro run | 8 to 9 s, and 191 s | 382 s of wall time for the three |
+| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 167 s | 170 s of wall time for the spec, 9 s for the rest |
 
-The high-range macro run at the fast corner (119,550 timepoints, 1,809 CPU s) is the longest
+The high-range macro run at the fast corner (119,550 timepoints, 2,028 CPU s) is the longest
 single run, and sets the wall time of the rhoprint configuration on a machine with enough cores.
-The whole of `.ci/run` took 121.8 CPU minutes and 43 minutes of wall time on 8 cores, as it
-printed at its end, against a budget of 150 CPU minutes, so a machine with 2 cores needs about an
-hour.
+The whole of `.ci/run` took 135.4 CPU minutes and 47 minutes of wall time on 8 cores, as it
+printed at its end, against a budget of 150 CPU minutes. On 2 cores the same work needs at least
+68 minutes.
 
 Runs outside CI:
 
