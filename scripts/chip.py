@@ -244,17 +244,22 @@ def draw_error(first, repeat):
     return float(np.max(np.abs(repeat / first - 1)))
 
 
+def checked_log(folder, code):
+    log_text = (folder / "run.log").read_text(errors="replace")
+    problems = [line for line in log_text.splitlines() if ERROR.search(line)]
+    if code != 0 or problems:
+        raise ChipError(f"ngspice exit {code}" + (f", {problems[0].strip()}" if problems else "")
+                        + f" (see {folder / 'run.log'})")
+    return log_text
+
+
 def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False):
     conditions = CONDITIONS
     if options is None:
         options = OPTIONS["high" if high else "low"]
     text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options)
     code, cpu, marks = run_ngspice(folder, text)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    problems = [line for line in log_text.splitlines() if ERROR.search(line)]
-    if code != 0 or problems:
-        raise ChipError(f"ngspice exit {code}" + (f", {problems[0].strip()}" if problems else "")
-                        + f" (see {folder / 'run.log'})")
+    log_text = checked_log(folder, code)
 
     statistics = condition_statistics(log_text, marks, len(conditions))
     rows = []

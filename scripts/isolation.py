@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chip import ROOT, ChipError, kit_cells, kit_header, spiceinit  # noqa: E402
+from chip import ROOT, ChipError, checked_log, kit_cells, kit_header, spiceinit  # noqa: E402
 from measure import RINGS, MeasureError, column, frequency, quantity, read_wrdata  # noqa: E402
 
 LIMIT = 1e-3
@@ -46,8 +46,7 @@ def run(seed, alone, stop, folder):
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL).returncode
-    if code != 0:
-        raise ChipError(f"ngspice exit {code} (see {folder / 'run.log'})")
+    checked_log(folder, code)
     return read_wrdata(folder / "ro.txt")
 
 

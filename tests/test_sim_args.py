@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sim_args.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
@@ -34,17 +36,13 @@ def test_usage():
     assert sim_args.main(["low", "typ", "32"]) == 2
 
 
-def test_make_stops_before_simulating():
+@pytest.mark.parametrize("setting, message", [
+    ("CYCLES=600", "CYCLES='600' must be a whole number from 1 to 511"),
+    ("SEED=7x", "SEED='7x' must be 0 (the nominal chip)"),
+])
+def test_make_stops_before_simulating(setting, message):
     root = SCRIPT.parents[1]
-    result = subprocess.run(["make", "-C", str(root), "sim", "CYCLES=600"], capture_output=True, text=True)
+    result = subprocess.run(["make", "-C", str(root), "sim", setting], capture_output=True, text=True)
     assert result.returncode != 0
-    assert "CYCLES='600' must be a whole number from 1 to 511" in result.stderr
-    assert "signoff sim" not in result.stdout
-
-
-def test_make_checks_seed_before_simulating():
-    root = SCRIPT.parents[1]
-    result = subprocess.run(["make", "-C", str(root), "sim", "SEED=7x"], capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SEED='7x' must be 0 (the nominal chip)" in result.stderr
+    assert message in result.stderr
     assert "signoff sim" not in result.stdout
