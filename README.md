@@ -8,9 +8,10 @@ beta multiplier on rppd, so the threshold mismatch of the starving devices sets 
 rings. Supply and reference current move every ring of a chip together, but not exactly: over
 the supply and temperature extremes each ring moves by its own amount with a sigma of 0.5% to
 0.9%, against a spread of about 8% between neighbours (`make mc`, below). The macro runs from
-1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13 MHz on the drawn array
-against a target near 20 MHz) serves authentication in the field, and the high range (32
-cycles, about 136 MHz) is read in production test.
+1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13.0 MHz at the typical
+corner against a target near 20 MHz) serves authentication in the field, and the high range (32
+cycles, 135 to 137 MHz) is read in production test. Both frequencies come from the extracted
+array in CI, from the current and ratio benches.
 
 ```
          VDDA                                                      VDDD
@@ -59,7 +60,7 @@ Other figures of the same runs, for the datasheet:
 | reference current | 163 nA | 134 nA | 210 nA | schematic, CI (startup bench) |
 | middle ring, low range | 13.00 MHz | 10.28 MHz | 15.33 MHz | extracted array, CI (current bench) |
 | VDDD current, low range (17 clock buffers and their pin loads) | 14.2 uA | 9.0 uA | 24.2 uA | extracted array, CI (current bench) |
-| VDDA current, low range, schematic array | 14.3 uA | | | schematic, `signoff sim ... current --corner typ --schematic` |
+| VDDA current, low range, schematic array | 14.4 uA | | | schematic, `signoff sim signoff/rhoprint.toml current --corner typ --schematic` |
 
 The low range runs at 13.0 MHz on the extracted array against about 22 MHz on the schematic,
 because the drawn ring nodes carry 1.8 to 2.3 fF of wiring beside their 2.1 fF MIM
@@ -95,7 +96,7 @@ extreme.
 was 10.2%, ring 8).
 
 A supply dip of VDDA to 0.6 V for 1 us with bias_en high is below the specified supply. The
-startup bench runs it and reports it without a row: the reference fell to 6 nA at the slow corner
+startup bench runs it and reports it without a row (schematic, CI): the reference fell to 6 nA at the slow corner
 and came back within 5% 0.38 us after the supply returned (0.35 us at the fast corner), so an
 evaluation that overlaps such a dip counts short, and the next one is correct. The crossings of
 process, passives, supply and temperature are in doc/crossings.rst.
@@ -233,7 +234,8 @@ start with the bias at its operating point and raise ring_en at 5 ns.
 
 The ratio bench runs each range from its own operating point, the high range through
 alterparam, and times the high range at a 0.1 ns step limit. At 0.5 ns a lone high-range ring
-read 1.2% slow with trapezoidal integration and 3% slow with gear (doc/failures.rst). The spread
+read 1.2% slow with trapezoidal integration and 3% slow with gear, against a 0.02 ns run (hand
+runs on the extracted array at the typical corner, doc/failures.rst). The spread
 bench places the reference, the mirror and the middle slice alone, because a stopped slice draws
 only leakage from vbn and vbp. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE
 devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which took about 40% off its
