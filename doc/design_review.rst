@@ -153,7 +153,7 @@ now covers it. Figures come from the schematic unless they name the extracted ar
        spread bench places the middle slice alone, and the macro bench's idle phases were cut.
        ngspice lowers trtol to 1 for circuits with XSPICE devices. The macro bench sets it back
        to 7, which took about 40% off its high-range runs on the extracted array (fast corner
-       3,545 to 2,028 CPU s). The whole of CI took 135.4 CPU minutes against 150. A chip still costs
+       3,545 to 1,893 CPU s). The whole of CI took 129.3 CPU minutes against 150. A chip still costs
        157 to 186 CPU s against 90, which is in signoff/pending.
      - README cost table, the time that .ci/run prints at its end.
    * - R1

@@ -245,29 +245,28 @@ The figures below are ngspice's own timepoints and analysis time of each run in 
 .ci/run on 8 cores, where each ngspice process had a core to itself, so its analysis time is its
 CPU time. Benches that run the array simulate the extracted netlist. The logic fault's macro run
 is timed from a single run of the same command without the patch (`make sim RANGE=low
-CORNER=typ CYCLES=4`). The same runs took the same timepoints in an earlier CI run of the same
-benches but up to 20% less CPU time (121.8 CPU minutes in all), so the CPU seconds carry about
-that much machine-to-machine spread.
+CORNER=typ CYCLES=4`). Two earlier CI runs of the same benches took the same timepoints and
+121.8 and 135.4 CPU minutes in all, so the CPU seconds carry about 10% of spread from run to run.
 
 | Bench | Runs in CI | Timepoints | CPU per run | CPU in all |
 |---|---|---|---|---|
-| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 397 to 2,028 s | 3,698 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 824 and 875 s | 1,699 s |
-| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 163 to 301 s | 685 s |
-| current | 3 | 10,528 to 12,721 | 153 to 191 s | 509 s |
-| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 127 to 192 s | 488 s |
-| settle | 1 | 10,848 | 134 s | 134 s |
-| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 119 s |
-| powerdown | 1 | 7,764 | 73 s | 73 s |
-| startup | 3 | 4,047 to 4,051 | 8 to 10 s | 26 s |
-| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 4,043 to 4,050, and 15,366 for the macro run | 8 to 9 s, and 191 s | 382 s of wall time for the three |
-| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 167 s | 170 s of wall time for the spec, 9 s for the rest |
+| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 387 to 1,893 s | 3,412 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 718 and 761 s | 1,479 s |
+| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 186 to 273 s | 689 s |
+| current | 3 | 10,528 to 12,721 | 182 to 234 s | 616 s |
+| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 157 to 224 s | 580 s |
+| settle | 1 | 10,848 | 169 s | 169 s |
+| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 5 s | 129 s |
+| powerdown | 1 | 7,764 | 90 s | 90 s |
+| startup | 3 | 4,047 to 4,051 | 8 s | 24 s |
+| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 4,043 to 4,050, and 15,366 for the macro run | 8 to 9 s, and 191 s | 369 s of wall time for the three |
+| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 147 s | 150 s of wall time for the spec, 10 s for the rest |
 
-The high-range macro run at the fast corner (119,550 timepoints, 2,028 CPU s) is the longest
+The high-range macro run at the fast corner (119,550 timepoints, 1,893 CPU s) is the longest
 single run, and sets the wall time of the rhoprint configuration on a machine with enough cores.
-The whole of `.ci/run` took 135.4 CPU minutes and 47 minutes of wall time on 8 cores, as it
+The whole of `.ci/run` took 129.3 CPU minutes and 45 minutes of wall time on 8 cores, as it
 printed at its end, against a budget of 150 CPU minutes. On 2 cores the same work needs at least
-68 minutes.
+65 minutes.
 
 Runs outside CI:
 
