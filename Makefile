@@ -79,7 +79,17 @@ pex: layout
 isolation:
 	$(PYTHON) scripts/isolation.py --seed $(if $(filter-out 0,$(SEED)),$(SEED),1) $(if $(JOBS),--jobs $(JOBS))
 
-puf model-check:
+# the model's delay, settle and jitter keys for puf.py, which make puf needs in place
+ANALOG ?= build/puf/analog.txt
+
+# SEEDS mismatch chips from seed FIRST in ngspice, one a core unless JOBS is given, then every chip
+# at nominal and the four extremes in the model with the logic. the window is 256 cycles in the low
+# range and 32 in the high range
+puf: $(ANALOG)
+	$(PYTHON) scripts/puf.py --simulate --range $(RANGE) --seeds $(or $(SEEDS),40) --first $(or $(FIRST),1) \
+		--analog $(ANALOG) $(if $(JOBS),--jobs $(JOBS))
+
+model-check:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

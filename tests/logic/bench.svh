@@ -16,20 +16,32 @@
     logic range = 1'b0;
     logic [8:0] cycles = 9'd32;
     logic [4:0] sel = 5'd0;
-    wire [16:0] ro;
+    wire [16:0] ro, model_ro;
     wire [15:0] resp;
     wire done, sat;
     wire [11:0] count;
     wire bias_en, ring_en, range_hi;
+
+    logic free_run = 1'b0;
+    logic free_clock = 1'b1;
 
     int failures = 0;
     bit reset_seen = 1'b0;
     int readings[17];
 
     rp_logic dut (.*);
-    rp_rings rings (.ring_en, .range_hi, .ro);
+    rp_analog_model analog (.bias_en, .ring_en, .range_hi, .ro(model_ro));
 
     always #(CLK_PERIOD / 2.0) clk = !clk;
+
+    // free_run drives every ring clock from the bench, whatever the enables, because the model
+    // has no switch for it
+    assign ro = free_run ? {17{free_clock}} : model_ro;
+
+    always begin
+        wait (free_run === 1'b1);
+        #2.5 free_clock = !free_clock;
+    end
 
     // unknown outputs
     always @(negedge rst_n) reset_seen <= 1'b1;
@@ -99,10 +111,13 @@
         $display("%s: resp %h sat %b counts%s", label, resp, sat, line);
     endtask
 
+    // rising edges in the window, before the counter saturates
+    function automatic real edges(input real frequency, input int length);
+        return frequency * (length == 0 ? 1 : length) * CLK_PERIOD * 1.0e-9;
+    endfunction
+
     function automatic int expected_count(input real frequency, input int length);
-        real counted;
-        counted = frequency * (length == 0 ? 1 : length) * CLK_PERIOD * 1.0e-9;
-        return counted >= 4095.0 ? 4095 : $rtoi(counted + 0.5);
+        return edges(frequency, length) >= 4095.0 ? 4095 : $rtoi(edges(frequency, length) + 0.5);
     endfunction
 
     task automatic check_counts(input string label, input logic high, input int length,
@@ -110,12 +125,15 @@
         real frequency;
         int expected, difference;
         for (int ring = 0; ring < 17; ring++) begin
-            frequency = high ? rings.frequency_high[ring] : rings.frequency_low[ring];
+            frequency = high ? analog.frequency_high[ring] : analog.frequency_low[ring];
             expected = expected_count(frequency, length);
             difference = readings[ring] - expected;
             if (difference > tolerance || difference < -tolerance)
                 fail($sformatf("%s ring %0d count %0d expected %0d", label, ring, readings[ring],
                                expected));
+            else if (edges(frequency, length) >= 4095.0 + tolerance && readings[ring] != 4095)
+                fail($sformatf("%s ring %0d count %0d, not saturated at 4095", label, ring,
+                               readings[ring]));
         end
     endtask
 
@@ -134,6 +152,11 @@
             fail($sformatf("%s sat %b with counts at 4095 %b", label, sat, full));
         if (done !== 1'b1)
             fail($sformatf("%s done %b", label, done));
+    endtask
+
+    task automatic check_known(input string label, input logic [15:0] expected);
+        if (resp !== expected)
+            fail($sformatf("%s resp %h expected %h", label, resp, expected));
     endtask
 
     initial begin

@@ -14,24 +14,32 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BENCHES = ["tb_sequence", "tb_reset", "tb_f1", "tb_f6"]
 SOURCES = ["rp_seq.sv", "rp_counter.sv", "rp_compare.sv", "rp_readout.sv", "rp_logic.sv"]
+MODEL = ROOT / "model" / "rp_analog_model.sv"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+class Missing(Exception):
+    pass
 
 
 def tool(name):
     path = shutil.which(name)
     if path is None:
-        sys.exit(f"error: {name} not found on PATH")
+        raise Missing(f"{name} not found on PATH")
     return path
 
 
-def run_bench(bench, rtl, build, timeout):
+def run_bench(bench, rtl, model, build, timeout):
     image = build / f"{bench}.vvp"
     compile_command = [tool("iverilog"), "-g2012", "-Wall", "-I", str(HERE), "-s", bench,
                        "-o", str(image)]
     compile_command += [str(rtl / name) for name in SOURCES]
-    compile_command += [str(HERE / "rp_rings.sv"), str(HERE / f"{bench}.sv")]
-    result = subprocess.run(compile_command, capture_output=True, text=True)
-    if result.returncode != 0:
+    compile_command += [str(model), str(HERE / f"{bench}.sv")]
+    try:
+        result = subprocess.run(compile_command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return f"{bench}: compile timed out after {timeout} s"
+    if result.returncode != 0 or not image.is_file():
         print(result.stdout + result.stderr)
         return f"{bench}: compile failed"
 
@@ -95,22 +103,34 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=BENCHES)
     parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl")
+    parser.add_argument("--model", type=pathlib.Path, default=MODEL)
     parser.add_argument("--synth", action="store_true", help="also synthesise with yosys")
     parser.add_argument("--timeout", type=int, default=300)
     arguments = parser.parse_args()
 
+    # a bench that can't be built or run counts as failed, as does a crash of this script
     problems = []
-    with tempfile.TemporaryDirectory(prefix="rp_logic_") as folder:
-        build = pathlib.Path(folder)
-        for bench in arguments.benches:
-            problem = run_bench(bench, arguments.rtl.resolve(), build, arguments.timeout)
-            print(f"{bench}: {'FAIL' if problem else 'pass'}")
-            if problem:
-                problems.append(problem)
-        if arguments.synth:
-            problem = synthesise(arguments.rtl.resolve(), build)
-            if problem:
-                problems.append(problem)
+    try:
+        with tempfile.TemporaryDirectory(prefix="rp_logic_") as folder:
+            build = pathlib.Path(folder)
+            for bench in arguments.benches:
+                try:
+                    problem = run_bench(bench, arguments.rtl.resolve(), arguments.model.resolve(),
+                                        build, arguments.timeout)
+                except (Missing, OSError) as error:
+                    problem = f"{bench}: {error}"
+                print(f"{bench}: {'FAIL' if problem else 'pass'}")
+                if problem:
+                    problems.append(problem)
+            if arguments.synth:
+                try:
+                    problem = synthesise(arguments.rtl.resolve(), build)
+                except (Missing, OSError) as error:
+                    problem = f"synth: {error}"
+                if problem:
+                    problems.append(problem)
+    except Exception as error:
+        problems.append(f"run.py stopped: {error!r}")
 
     for problem in problems:
         print(f"error: {problem}")

@@ -10,20 +10,12 @@ module tb_f1;
     endfunction
     int first[17];
 
+    // a rank is 8 counts in the low range and 81 in the high range over 64 cycles
     task automatic place(input bit reversed);
-        for (int ring = 0; ring < 17; ring++)
-            rings.set_ring(ring, 16.07e6 + 1.013e6 * order(reversed ? 16 - ring : ring), 200.0e6);
-    endtask
-
-    // response against the ring order, where the counts differ well beyond the tolerance
-    task automatic check_order(input string label, input bit reversed);
-        logic expected;
-        for (int bit_index = 0; bit_index < 16; bit_index++) begin
-            expected = order(reversed ? 16 - bit_index : bit_index)
-                     > order(reversed ? 15 - bit_index : bit_index + 1);
-            if (resp[bit_index] !== expected)
-                fail($sformatf("%s resp[%0d] %b against the ring order", label, bit_index,
-                               resp[bit_index]));
+        int rank;
+        for (int ring = 0; ring < 17; ring++) begin
+            rank = order(reversed ? 16 - ring : ring);
+            analog.set_ring(ring, 16.07e6 + 1.013e6 * rank, 160.7e6 + 10.13e6 * rank);
         end
     endtask
 
@@ -39,42 +31,49 @@ module tb_f1;
                                first[ring]));
     endtask
 
+    task automatic read_and_check(input string label, input logic high,
+                                  input logic [15:0] expected);
+        read_counts();
+        show(label);
+        check_counts(label, high, 64, 2);
+        check_response(label);
+        check_known(label, expected);
+    endtask
+
     // stays in done for 40 clk cycles with the ring clocks forced on, and the counts must not move
-    task automatic rest_and_check(input string label, input bit reversed);
+    task automatic rest_and_check(input string label, input logic high,
+                                  input logic [15:0] expected);
         keep();
-        rings.free_run = 1'b1;
+        free_run = 1'b1;
         repeat (40) @(negedge clk);
-        rings.free_run = 1'b0;
-        read_and_check(label, reversed);
+        free_run = 1'b0;
+        read_and_check(label, high, expected);
         compare_kept(label);
     endtask
 
-    task automatic read_and_check(input string label, input bit reversed);
-        read_counts();
-        show(label);
-        check_counts(label, 1'b0, 64, 2);
-        check_response(label);
-        check_order(label, reversed);
-    endtask
-
     initial begin
+        string range_name;
         reset();
 
-        // first evaluation
-        place(1'b0);
-        evaluate(1'b0, 64);
-        read_and_check("first, done", 1'b0);
-        rest_and_check("first, rest", 1'b0);
+        for (int high = 0; high < 2; high++) begin
+            range_name = high ? "high" : "low";
 
-        // second evaluation, frequencies reversed
-        place(1'b1);
-        evaluate(1'b0, 64);
-        read_and_check("second, done", 1'b1);
-        for (int ring = 0; ring < 17; ring++)
-            if (readings[ring] - first[16 - ring] > 2 || first[16 - ring] - readings[ring] > 2)
-                fail($sformatf("second ring %0d count %0d against first ring %0d count %0d",
-                               ring, readings[ring], 16 - ring, first[16 - ring]));
-        rest_and_check("second, rest", 1'b1);
+            // first evaluation
+            place(1'b0);
+            evaluate(high[0], 64);
+            read_and_check({range_name, ", first, done"}, high[0], 16'h2952);
+            rest_and_check({range_name, ", first, rest"}, high[0], 16'h2952);
+
+            // second evaluation, frequencies reversed
+            place(1'b1);
+            evaluate(high[0], 64);
+            read_and_check({range_name, ", second, done"}, high[0], 16'hb56b);
+            for (int ring = 0; ring < 17; ring++)
+                if (readings[ring] - first[16 - ring] > 2 || first[16 - ring] - readings[ring] > 2)
+                    fail($sformatf("%s second ring %0d count %0d against first ring %0d count %0d",
+                                   range_name, ring, readings[ring], 16 - ring, first[16 - ring]));
+            rest_and_check({range_name, ", second, rest"}, high[0], 16'hb56b);
+        end
 
         // readout beyond the last ring
         for (int index = 17; index < 32; index++) begin

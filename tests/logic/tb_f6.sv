@@ -15,7 +15,7 @@ module tb_f6;
         check_response(label);
         expected_sat = 1'b0;
         for (int ring = 0; ring < 17; ring++)
-            if (expected_count(high ? rings.frequency_high[ring] : rings.frequency_low[ring],
+            if (expected_count(high ? analog.frequency_high[ring] : analog.frequency_low[ring],
                                length) == 4095)
                 expected_sat = 1'b1;
         if (sat !== expected_sat)
@@ -25,14 +25,14 @@ module tb_f6;
     // one ring at 340 MHz, the fastest of the high range, ring 11 at 20 MHz in the low range
     task automatic place(input int fastest);
         for (int ring = 0; ring < 17; ring++)
-            rings.set_ring(ring, 17.3e6 + 0.11e6 * ring, 251.0e6 + 3.7e6 * ring);
-        rings.set_ring(11, 20.0e6, 300.0e6);
-        rings.set_ring(fastest, 18.9e6, 340.0e6);
+            analog.set_ring(ring, 17.3e6 + 0.11e6 * ring, 251.0e6 + 3.7e6 * ring);
+        analog.set_ring(11, 20.0e6, 300.0e6);
+        analog.set_ring(fastest, 18.9e6, 340.0e6);
     endtask
 
     initial begin
-        place(5);
         reset();
+        place(5);
 
         for (int high = 0; high < 2; high++) begin
             run(high[0], 1);

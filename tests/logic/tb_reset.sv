@@ -16,7 +16,8 @@ module tb_reset;
     endtask
 
     // reset dropped mid-step, away from any clk edge
-    task automatic drop_in(input string label, input int step, input int wait_cycles);
+    task automatic drop_in(input string label, input int step, input int wait_cycles,
+                           input logic next_high);
         @(negedge clk);
         range = 1'b1;
         cycles = 9'd40;
@@ -45,6 +46,8 @@ module tb_reset;
                            bias_fall, ring_fall, drop_time));
         if (dut.counts !== '0)
             fail($sformatf("%s counters not cleared", label));
+        if (ro !== '1)
+            fail($sformatf("%s ro %b, rings not stopped", label, ro));
         check_idle({label, ", in reset"});
         #(CLK_PERIOD * 3.1);
         rst_n = 1'b1;
@@ -54,6 +57,14 @@ module tb_reset;
             @(negedge clk);
             check_idle({label, ", after release"});
         end
+
+        // the next evaluation
+        evaluate(next_high, 40);
+        read_counts();
+        show({label, ", next"});
+        check_counts({label, ", next"}, next_high, 40, 2);
+        check_response({label, ", next"});
+        check_known({label, ", next"}, 16'haaaa);
     endtask
 
     initial begin
@@ -94,18 +105,15 @@ module tb_reset;
         while (done !== 1'b1)
             @(negedge clk);
 
-        drop_in("clear", CLEAR, 0);
-        drop_in("settle", SETTLE, 7);
-        drop_in("count", COUNT, 20);
-        drop_in("flush", FLUSH, 2);
-        drop_in("stop", STOP, 0);
+        // odd rings faster, for a known response after each reset
+        for (int ring = 0; ring < 17; ring++)
+            analog.set_ring(ring, ring % 2 ? 24.0e6 : 16.0e6, ring % 2 ? 240.0e6 : 160.0e6);
 
-        // a whole evaluation afterwards
-        evaluate(1'b1, 40);
-        read_counts();
-        show("after resets");
-        check_counts("after resets", 1'b1, 40, 2);
-        check_response("after resets");
+        drop_in("clear", CLEAR, 0, 1'b0);
+        drop_in("settle", SETTLE, 7, 1'b1);
+        drop_in("count", COUNT, 20, 1'b0);
+        drop_in("flush", FLUSH, 2, 1'b1);
+        drop_in("stop", STOP, 0, 1'b0);
 
         // reset in done
         rst_n = 1'b0;

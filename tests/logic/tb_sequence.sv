@@ -76,10 +76,21 @@ module tb_sequence;
         if (mismatch >= 0)
             fail($sformatf("%s cycle %0d controls %b expected %b", label, mismatch,
                            seen[mismatch], wanted[mismatch]));
+
+        // counts of the range and cycles taken at the accepted start
+        read_counts();
+        show(label);
+        check_counts(label, high, length, 2);
+        check_response(label);
+        check_known(label, 16'h5555);
     endtask
 
     initial begin
         reset();
+
+        // even rings three times as fast as odd ones, 2.5 counts apart in one low-range cycle
+        for (int ring = 0; ring < 17; ring++)
+            analog.set_ring(ring, ring % 2 ? 10.0e6 : 30.0e6, ring % 2 ? 100.0e6 : 300.0e6);
 
         run("cycles 0", 1'b0, 0, 0);
         run("cycles 1", 1'b1, 1, 0);
@@ -98,6 +109,7 @@ module tb_sequence;
         show("cycles 0");
         check_counts("cycles 0", 1'b1, 1, 2);
         check_response("cycles 0");
+        check_known("cycles 0", 16'h5555);
 
         finish();
     end

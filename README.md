@@ -51,7 +51,8 @@ schematic. No figure comes from a model. Figures name the run that made them: CI
 | function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x4a87 and 0x520c), every count equal to its edge count | extracted array, CI (macro bench) |
 | function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs, every count equal to its edge count (middle ring 12, 10 and 15 counts low, 137, 86 and 181 high) | extracted array, CI |
 | uniqueness, ber, model_agreement | | | not built | pending |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | not built | pending |
+| logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, `signoff sim signoff/rhoprint.toml logic --corner typ` |
+| logic_setup_slack, logic_hold_slack, logic_route | | | not built | pending |
 
 Other figures of the same runs, for the datasheet:
 
