@@ -72,26 +72,40 @@ drc: layout
 lvs: layout
 	signoff run signoff/rp_array.toml --only lvs
 
-pex: layout
+EXTRACTED := build/extracted/rp_array.spice
+
+pex: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT)
 	signoff extract signoff/rp_array.toml rp_array
 
 # each ring with all 17 running against the same ring alone, on mismatch chip SEED (default 1)
 isolation:
 	$(PYTHON) scripts/isolation.py --seed $(if $(filter-out 0,$(SEED)),$(SEED),1) $(if $(JOBS),--jobs $(JOBS))
 
-# the model's delay, settle and jitter keys for puf.py, which make puf needs in place
-ANALOG ?= build/puf/analog.txt
-
 # SEEDS mismatch chips from seed FIRST in ngspice, one a core unless JOBS is given, then every chip
 # at nominal and the four extremes in the model with the logic. the window is 256 cycles in the low
-# range and 32 in the high range
-puf: $(ANALOG)
+# range and 32 in the high range. ANALOG= gives a file of the model's delay, settle and jitter keys
+# in place of the block runs
+puf: logic
 	$(PYTHON) scripts/puf.py --simulate --range $(RANGE) --seeds $(or $(SEEDS),40) --first $(or $(FIRST),1) \
-		--analog $(ANALOG) $(if $(JOBS),--jobs $(JOBS))
+		$(if $(ANALOG),--analog $(ANALOG)) $(if $(JOBS),--jobs $(JOBS))
 
-model-check:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# the nominal chip at CORNER through signoff, or mismatch chip SEED at the typical corner on the
+# extracted array. the table of model and transistor counts is in the run's log
+MODEL_OUT := build/model/$(CORNER)
+
+model-check: logic
+	@$(PYTHON) scripts/sim_args.py low "$(CORNER)" 32 "$(SEED)"
+ifeq ($(SEED),0)
+	signoff sim signoff/rhoprint.toml model --corner $(CORNER) --samples 0 --out $(MODEL_OUT); \
+	status=$$?; log=$(MODEL_OUT)/spec/model/$(CORNER)/command.log; \
+	cat $$log || exit 1; grep -q '^count_err = ' $$log || exit 1; exit $$status
+else
+	@test "$(CORNER)" = typ || { echo "make model-check: mismatch chips run at CORNER=typ" >&2; exit 1; }
+	$(MAKE) --no-print-directory $(EXTRACTED)
+	$(PYTHON) scripts/model_bench.py --chip $(SEED)
+endif
 
 clean:
 	rm -rf build

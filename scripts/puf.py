@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chip  # noqa: E402
 import mc  # noqa: E402
+import model_bench  # noqa: E402
 from measure import RINGS  # noqa: E402
 
 BITS = RINGS - 1
@@ -264,7 +265,27 @@ def simulate(seeds, folder, range_name, jobs):
     return path
 
 
+# the nominal schematic array at signoff's corner, or at 1.2 V and 27 C, the corner of the chips
+def blocks(folder, range_name):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    header = Path(header) if header else model_bench.typical_header(folder)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
+    netlist = chip.ROOT / "spice" / "rp_array.sp"
+    analog, lines = model_bench.analog_keys(folder, header.resolve(), netlist, vdd, range_name)
+    print("\n".join(lines), flush=True)
+    path = folder / "analog.txt"
+    path.write_text(analog + "\n")
+    return path
+
+
 # report
+
+def write_responses(path, chips, results):
+    lines = ["chip condition response"]
+    lines += [f"{seed} {name} {results[seed, name][0]:04x}" for seed in chips for name in EVALUATED]
+    path.write_text("\n".join(lines) + "\n")
+
 
 def report(chips, table, results, range_name, cycles, analog_path, analog, source):
     enrolment = [results[seed, ENROLMENT][0] for seed in chips]
@@ -318,7 +339,8 @@ def main(argv=None):
     top.add_argument("--range", choices=sorted(CYCLES), default="low",
                      help="range of the table's frequencies and of the evaluations (default low)")
     top.add_argument("--cycles", type=int, help="window in clk cycles (default 256 low, 32 high)")
-    top.add_argument("--analog", type=Path, required=True, help="file of the model's delay, settle and jitter keys")
+    top.add_argument("--analog", type=Path, help="file of the model's delay, settle and jitter keys (default: from "
+                                                 "block runs of the nominal schematic array at 1.2 V and 27 C)")
     top.add_argument("--jobs", type=int, help="chips or evaluations run at once (default one a core)")
     args = top.parse_args(argv)
 
@@ -333,7 +355,8 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else chip.ROOT / "build" / "puf" / args.range
 
     try:
-        analog = read_analog(args.analog, args.range)
+        analog_path = args.analog or blocks(folder / "blocks", args.range)
+        analog = read_analog(analog_path, args.range)
         path = args.table
         if args.simulate:
             folder.mkdir(parents=True, exist_ok=True)
@@ -345,8 +368,9 @@ def main(argv=None):
             raise PufError(f"{len(failures)} of {len(chips) * len(EVALUATED)} evaluations failed")
         print(f"model: {len(results)} evaluations of {len(chips)} chips, {cpu:.1f} CPU s ({cpu / len(results):.2f} a run, "
               f"{cpu / len(chips):.2f} a chip), {wall:.1f} s elapsed", flush=True)
-        report(chips, table, results, args.range, cycles, args.analog, analog, path)
-    except (PufError, mc.TableError) as error:
+        write_responses(folder / "responses.txt", chips, results)
+        report(chips, table, results, args.range, cycles, analog_path, analog, path)
+    except (PufError, mc.TableError, model_bench.ModelError) as error:
         print(f"puf.py: {error}", file=sys.stderr)
         return 1
     return 0

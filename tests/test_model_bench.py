@@ -1,0 +1,124 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.2
+
+
+def ring_record(path, frequencies, stop, delay, ramp=None, step=0.05e-9):
+    # square waves that rest high and fall first at ENABLE + delay, each ring at its own frequency,
+    # times a share of that frequency from ramp(time since enable) when given
+    t = np.arange(0, stop, step)
+    columns = []
+    for frequency in frequencies:
+        since = np.clip(t - model_bench.ENABLE - delay, 0, None)
+        if ramp is None:
+            phase = frequency * since
+        else:
+            rate = frequency * ramp(t - model_bench.ENABLE)
+            phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(t))])
+            phase = np.where(t >= model_bench.ENABLE + delay, phase - np.interp(model_bench.ENABLE + delay, t, phase), 0)
+        level = np.where(t < model_bench.ENABLE + delay, VDD, np.where((phase % 1) < 0.5, 0, VDD))
+        columns.append(level)
+    names = " ".join(f"ro{ring}" for ring in range(len(frequencies)))
+    rows = "\n".join(" ".join(f"{value:.6g}" for value in row) for row in np.column_stack([t] + columns))
+    path.write_text(f"time {names}\n{rows}\n")
+
+
+def test_block_figures_finals_delay_and_settling(tmp_path):
+    frequencies = [13e6 + 0.05e6 * ring for ring in range(17)]
+    frequencies[3] = 12.5e6
+    path = tmp_path / "block_low.txt"
+    ring_record(path, frequencies, model_bench.BLOCK["low"]["stop"], 400e-9, step=0.5e-9)
+    finals, delay, points = model_bench.block_figures(path, "low", VDD)
+    assert np.allclose(finals, frequencies, rtol=2e-3)
+    assert finals[3] < finals[2] and finals[3] < finals[4]
+    assert delay == pytest.approx(400e-9, abs=1e-9)
+    assert all(share == pytest.approx(1, abs=3e-3) for _, share in points)
+
+
+def test_block_figures_sees_a_rising_frequency(tmp_path):
+    path = tmp_path / "block_low.txt"
+
+    def ramp(since):
+        return np.where(since < 1e-6, 0.5 + 0.5 * np.clip(since, 0, None) / 1e-6, 1.0)
+
+    ring_record(path, [13e6] * 17, model_bench.BLOCK["low"]["stop"], 300e-9, ramp=ramp, step=0.5e-9)
+    finals, _, points = model_bench.block_figures(path, "low", VDD)
+    assert np.allclose(finals, 13e6, rtol=2e-3)
+    times = np.array([time for time, _ in points])
+    shares = np.array([share for _, share in points])
+    early = shares[times < 0.6e-6]
+    assert early.size and early.max() < 0.85
+    assert shares[times > 1.2e-6] == pytest.approx(1, abs=8e-3)
+
+
+def test_block_figures_fails_on_a_stopped_ring(tmp_path):
+    path = tmp_path / "block_low.txt"
+    frequencies = [13e6] * 17
+    frequencies[5] = 0.2e6
+    ring_record(path, frequencies, model_bench.BLOCK["low"]["stop"], 300e-9, step=0.5e-9)
+    with pytest.raises(model_bench.ModelError, match="ring 5"):
+        model_bench.block_figures(path, "low", VDD)
+
+
+def test_block_figures_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "block_low.txt"
+    path.write_text("time ro0\n0 1.2\n1e-9 zero\n")
+    with pytest.raises(MeasureError):
+        model_bench.block_figures(path, "low", VDD)
+    with pytest.raises(MeasureError):
+        model_bench.block_figures(tmp_path / "missing.txt", "low", VDD)
+
+
+def noise_files(folder, density_n, density_p):
+    for polarity, density in (("n", density_n), ("p", density_p)):
+        rows = "\n".join(f"{frequency:.6e} {density * 1e3:.6e}" for frequency in np.logspace(4, 9, 51))
+        (folder / f"noise_{polarity}.txt").write_text(f"frequency onoise_spectrum\n{rows}\n")
+
+
+def test_jitter_from_a_known_density(tmp_path):
+    noise_files(tmp_path, 3e-13, 3e-13)
+    log = "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n"
+    sigma, currents, densities = model_bench.jitter(tmp_path, log, 13e6)
+    edge = 1 / (6 * 13e6)
+    expected = math.sqrt(6 * (3e-13) ** 2 * edge / 2) / 3e-7
+    assert sigma == pytest.approx(expected, rel=1e-3)
+    assert densities["n"] == pytest.approx(3e-13, rel=1e-3)
+
+    # twice the density doubles the jitter, and twice the current halves it
+    noise_files(tmp_path, 6e-13, 6e-13)
+    assert model_bench.jitter(tmp_path, log, 13e6)[0] == pytest.approx(2 * expected, rel=1e-3)
+    noise_files(tmp_path, 3e-13, 3e-13)
+    log = "current_n = 6.0e-07\ncurrent_p = 6.0e-07\n"
+    assert model_bench.jitter(tmp_path, log, 13e6)[0] == pytest.approx(expected / 2, rel=1e-3)
+
+
+def test_jitter_fails_without_a_current_or_a_started_reference(tmp_path):
+    noise_files(tmp_path, 3e-13, 3e-13)
+    with pytest.raises(model_bench.ModelError, match="current_p"):
+        model_bench.jitter(tmp_path, "current_n = 3.0e-07\n", 13e6)
+    with pytest.raises(model_bench.ModelError, match="did not start"):
+        model_bench.jitter(tmp_path, "current_n = 1e-12\ncurrent_p = 3e-07\n", 13e6)
+    (tmp_path / "noise_p.txt").write_text("frequency onoise_spectrum\n1e4\n")
+    with pytest.raises((model_bench.ModelError, ValueError)):
+        model_bench.jitter(tmp_path, "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n", 13e6)
+
+
+def test_macro_deck_sets_range_and_cycles(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    low = model_bench.macro_deck(header, netlist, "low").splitlines()
+    high = model_bench.macro_deck(header, netlist, "high").splitlines()
+    assert ".param range=0 cycles=32" in low
+    assert ".param range=1 cycles=8" in high
+    assert low[1] == f".include {header}"
+    assert f".include {netlist}" in low
+    assert not any(line.startswith(".include spice/") for line in low)
+    assert not any("$ROOT" in line for line in low)
