@@ -182,16 +182,20 @@ now covers it. Figures come from the schematic unless they name the extracted ar
      - ring_spread measures mostly mismatch common to the chip, so seventeen identical rings would
        still pass it.
      - moderate
-     - `make mc` prints a within-chip figure, the sigma of neighbour differences over the mean
-       frequency, beside the spread across chips.
-     - `make mc` summary.
+     - A within-chip figure, the sigma of neighbour differences over the chip's mean frequency,
+       is printed by `make mc` and is a row of the project's own (within_chip_spread, at least 2%
+       over the 40 chips of the puf bench).
+     - puf bench in CI (within_chip_spread), `make mc` summary.
    * - R5
      - The function rows ran the nominal chip, where every count is equal and the response is
        0x0000 whatever the logic does.
      - moderate
      - The macro bench compares every count with the rising edges of its ring's clock-buffer
-       output inside the window, and a ring more than 2 counts off is an error.
-     - planted fault counter_every_other_edge.
+       output inside the window, and a ring more than 2 counts off is an error. The model bench
+       compares every count of the nominal chip with the model's, and `make model-check SEED=n`
+       does the same on mismatch chip n.
+     - macro bench (function rows), model bench (model_agreement), planted fault
+       counter_every_other_edge, which the logic bench catches.
    * - R6
      - VDDA dipping to 0.6 V for 1 us with bias_en high collapses the reference.
      - moderate

@@ -220,3 +220,23 @@ cannot take a step back. signoff voids any run that prints an error.
 
 Fix: the macro bench uses gear integration with trtol at 7. The same run then passed without the
 message, in 172 CPU s against 260 s.
+
+Model fed from the operating point
+----------------------------------
+
+The first model took each ring's frequency from a run that starts with the bias at its operating
+point and raises ring_en alone, as the ratio bench does. In the high range at the typical corner
+the extracted nominal array ran there at 135.4 MHz (0.2 us to 0.6 us after ring_en), while the
+macro on transistors counted 136 to 138 rising edges in its 1 us window, 2.0 us to 3.0 us after
+both enables rose. A run from both enables low (trapezoidal integration, 0.1 ns step limit)
+showed the rings' first edge 0.69 us after enable and the frequency still rising by 0.3% between
+2.0 us and 3.0 us, to 137.1 MHz. A lone ring runs at 136.2 MHz (hand runs listed in the entry
+above), so the seventeen identical rings of the nominal chip, which start in phase, pull the
+frequency by about 1% in either direction while they stay in phase. The model would have missed
+by 2 to 3 counts.
+
+Fix: the model bench's block runs start with both enables low, as an evaluation does. The
+high-range run lasts to the end of the macro's window (3.0 us after enable) and the low-range run
+to 2.6 us, where the low range has long settled. The model takes each ring's frequency from the end of the run and the settling from the mean
+of the rings over the run. The model then agreed within 1 count of the macro at the typical and
+slow corners (model bench).

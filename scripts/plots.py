@@ -43,7 +43,7 @@ def frequencies(chips, table, title, path):
         shift = np.concatenate([table[seed, name] / table[seed, "nominal"] - 1 for seed in chips]) * 100
         shift -= np.concatenate([np.full(17, (table[seed, name] / table[seed, "nominal"] - 1).mean() * 100) for seed in chips])
         axes[1].hist(shift, bins=30, histtype="step", label=LABELS[name])
-    axes[1].set_xlabel("ring's shift from nominal less its chip's mean shift (%)")
+    axes[1].set_xlabel("ring's shift less its chip's mean shift (%)")
     axes[1].set_ylabel("rings")
     axes[1].legend(fontsize=7)
     figure.suptitle(title, fontsize=9)
@@ -93,12 +93,12 @@ def main(argv=None):
 
     chips, table = mc.read_table(args.folder / "freq.txt")
     responses = read_responses(args.folder / "responses.txt")
-    source = f"{len(chips)} mismatch chips, schematic, {args.range} range"
-    frequencies(chips, table, f"Ring frequency against supply and temperature, {source}",
+    source = f"{len(chips)} chips, {args.range} range"
+    frequencies(chips, table, f"Ring frequency against supply and temperature, {source}, schematic",
                 args.out / f"puf_{args.range}_frequency.png")
-    distances(chips, responses, f"Inter-chip distance at 1.2 V 27 C, model, {source}",
+    distances(chips, responses, f"Inter-chip distance, {source}, model",
               args.out / f"puf_{args.range}_distance.png")
-    bit_errors(chips, responses, f"Bit errors at the extremes, model, {source}",
+    bit_errors(chips, responses, f"Bit errors, {source}, model",
                args.out / f"puf_{args.range}_bit_errors.png")
     return 0
 
