@@ -303,13 +303,13 @@ def block_results(folder, logs, vdd, name):
     middle = float(np.median(finals))
     jitter_s, currents, densities = jitter(folder / name, logs["noise", name], middle)
     lines = [f"{name} range: enable to first edge {delay * 1e9:.1f} ns, {len(points)} settling points, "
-             f"middle frequency {middle / 1e6:.3f} MHz",
+             f"median ring frequency {middle / 1e6:.3f} MHz",
              f"  jitter estimate from .noise: starving currents {currents['n'] * 1e9:.0f} and "
              f"{currents['p'] * 1e9:.0f} nA, {densities['n'] * 1e12:.3f} and {densities['p'] * 1e12:.3f} "
              f"pA/rtHz at {middle / 1e6:.2f} MHz, period jitter {jitter_s * 1e12:.1f} ps"]
     figures = statistics(logs["block", name])
     lines.append(f"  block run: {figures['timepoints']:.0f} timepoints, {figures['cpu_s']:.1f} s")
-    values = {"f_mid_mhz": middle / 1e6, "delay_ns": delay * 1e9, "jitter_ps": jitter_s * 1e12}
+    values = {"f_median_mhz": middle / 1e6, "delay_ns": delay * 1e9, "jitter_ps": jitter_s * 1e12}
     for key in ("ivdda_ua", "ivddd_ua"):
         match = re.search(rf"^{key} = (\S+)$", logs["block", name], flags=re.MULTILINE)
         if not match:
@@ -353,7 +353,6 @@ def run(folder, header, netlist, vdd, seed, jobs, ranges=("low", "high")):
             lines.append(f"  {ring:>4}  {finals[ring] / 1e6:11.4f}  {model[ring]:>5}  {transistors[ring]:>11}  "
                          f"{difference[ring]:>+10}")
         lines.append(f"  response: model 0x{model_resp:04x}, transistors 0x{macro_resp:04x}")
-        figures = statistics(logs["macro", name])
         run_figures = statistics(logs["macro", name])
         lines.append(f"  macro run: {run_figures['timepoints']:.0f} timepoints, {run_figures['cpu_s']:.1f} s")
     return lines, errors, figures
@@ -410,7 +409,7 @@ def main(argv=None):
     print("model counts from block runs at this corner (the model's jitter is an estimate from .noise), "
           "transistor counts from the whole macro at the same corner")
     print("\n".join(lines))
-    print("figures of the block runs, settled: middle ring frequency, enable to first edge, period jitter "
+    print("figures of the block runs, settled: median ring frequency, enable to first edge, period jitter "
           "(an estimate), supply currents")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
