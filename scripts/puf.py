@@ -354,6 +354,14 @@ def main(argv=None):
         top.error(f"--jobs must be 1 to {mc.cores()}, the number of cores")
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else chip.ROOT / "build" / "puf" / args.range
 
+    # the chips are the kit's typical mismatch sections whatever the corner, so a run at another
+    # process corner would print typical figures under its name
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process and process != "tt":
+        print(f"puf.py: the chips are drawn at typical process, as the specification sets them; corner "
+              f"{os.environ.get('SIGNOFF_CORNER', process)} ({process}) is not simulated", file=sys.stderr)
+        return 1
+
     try:
         analog_path = args.analog or blocks(folder / "blocks", args.range)
         analog = read_analog(analog_path, args.range)

@@ -54,7 +54,7 @@ frequencies, and the logic figures from the RTL. Figures name the run that made 
 | model_agreement (every ring, 32 low-range and 8 high-range cycles, nominal chip) | at most 2 counts | typ, slow, fast | 1, 1 and 1 | model against the extracted array, `signoff sim signoff/rhoprint.toml model --corner CORNER` |
 | uniqueness (mean inter-chip distance, 780 pairs) | 0.42 to 0.58 | typ | 0.496 (0.125 to 0.875) | model fed with schematic mismatch frequencies, `make puf SEEDS=40 FIRST=1` |
 | ber (worst extreme, before masking) | at most 8% | typ | 2.97% at 1.08 V 0 C (1.09%, 0.94% and 1.72% at the other three) | same run |
-| ber_stretch | at most 4%, stretch | typ | 2.97%, met | same run |
+| ber_stretch | at most 4%, stretch | typ | 2.97%, met (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | same run |
 | within_chip_spread (the project's own row) | at least 2% | typ | 8.27% | schematic, same run |
 | logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, `signoff sim signoff/rhoprint.toml logic --corner typ` |
 | logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.116 ns, 0.060 ns, 0 | OpenROAD flow, `python3 scripts/flow.py` |
