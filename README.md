@@ -190,6 +190,13 @@ SEED=0 it runs the nominal chip through `signoff sim` at CORNER on the extracted
 SEED=n chip n at the typical corner on the extracted array of `make pex`. It exits non-zero when
 any simulation fails.
 
+`make model-check CORNER=typ SEED=1` (extracted array, 58 CPU minutes for its six runs, four side
+by side) gave count_err 1 in both ranges on mismatch chip 1, whose rings run from 11.34 MHz to
+13.54 MHz in the low range and from 125.9 MHz to 138.4 MHz in the high range. The transistors
+gave the response 0x4a87, as `make sim` does for chip 1, and the model 0x42c7: the two bits that
+differ (6 and 11) belong to neighbours within one count of each other, which a count error of 1
+can reverse. The high-range responses were 0x4503 and 0x4103.
+
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under
 PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk, and
 `signoff`, the sign-off command that judges every row of the specification. `signoff run`
