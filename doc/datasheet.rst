@@ -217,9 +217,9 @@ named. Currents are averages over a window after the rings have settled.
      - uA
      - extracted array, CI (current bench)
    * - VDDA current, high range, settled
-     - @IVDDA_HIGH_SLOW@ (slow)
-     - @IVDDA_HIGH_TYP@
-     - @IVDDA_HIGH_FAST@ (fast)
+     - 63.2 (slow)
+     - 106.2
+     - 176.5 (fast)
      - uA
      - extracted array, CI (model bench, block run)
    * - VDDD current, low range (17 clock buffers and their pin loads)
@@ -245,13 +245,13 @@ named. Currents are averages over a window after the rings have settled.
      - 0.63
      - 1.20 (slow)
      - us
-     - extracted array, model bench block runs
+     - extracted array, CI (model bench, block runs)
    * - Enable to the first ring edge, high range
      - 0.21 (fast)
      - 0.69
      - 1.25 (slow)
      - us
-     - extracted array, model bench block runs
+     - extracted array, CI (model bench, block runs)
    * - Reference start-up from enable, to within 5% of its final current
      - 0.50 (fast)
      - 0.66
@@ -276,12 +276,12 @@ named. Currents are averages over a window after the rings have settled.
      - 15.33 (fast)
      - MHz
      - extracted array, CI (current bench)
-   * - Ring frequency, high range (middle ring, nominal chip, settled)
+   * - Ring frequency, high range (median ring, nominal chip, settled)
      - 86.47 (slow)
      - 137.10
      - 181.56 (fast)
      - MHz
-     - extracted array, model bench block runs
+     - extracted array, CI (model bench, block runs)
    * - High-to-low frequency ratio, every ring
      - 8.43 (slow)
      - 10.39 to 10.51
@@ -293,13 +293,13 @@ named. Currents are averages over a window after the rings have settled.
      - 220
      - 303 (slow)
      - ps
-     - model bench noise runs
+     - CI (model bench, noise runs)
    * - Period jitter, high range (estimate from .noise)
      - 10.6 (fast)
      - 14.9
      - 23.0 (slow)
      - ps
-     - model bench noise runs
+     - CI (model bench, noise runs)
 
 At the typical corner a 256-cycle low-range window counts about 416 edges of each ring and a
 32-cycle high-range window about 548. The jitter is estimated from the drain current noise of
@@ -311,7 +311,8 @@ these figures are estimates.
 
 The model of the analog part was compared with the whole macro on transistors at each corner over
 32 low-range and 8 high-range cycles on the nominal chip. Every ring's count agreed within 1
-(model bench, `signoff sim signoff/rhoprint.toml model`, extracted array, the limit is 2).
+(model bench in CI, extracted array, the limit is 2). On mismatch chip 1 at the typical corner
+every ring agreed within 1 as well (`make model-check CORNER=typ SEED=1`).
 
 PUF figures
 -----------
@@ -366,9 +367,9 @@ frequency, averaged over the chips.
      - 4.31%
      - at least 2%
 
-The low-range figures come from `make puf SEEDS=40 FIRST=1` and the high-range figures from
-`make puf SEEDS=40 FIRST=1 RANGE=high` (model fed with schematic mismatch frequencies). The low
-range is a row of the specification and is run again by the puf bench in CI. The rows in the
+The low-range figures come from the puf bench in CI, which gave the same figures as `make puf
+SEEDS=40 FIRST=1`, and the high-range figures from `make puf SEEDS=40 FIRST=1 RANGE=high`, outside
+CI (model fed with schematic mismatch frequencies). The rows in the
 limits column bind the low range only, and the high range is given for the production line.
 The bit errors come from the rings' own shifts with supply and temperature. The rings of a chip
 move together by up to 20% at the extremes, but each by its own amount, with a sigma of 0.72% to
@@ -422,8 +423,7 @@ in the SDC. The routed design is timed at the slow and the fast Liberty corners 
      -
      - 0
 
-The worst of each row comes from the flow bench (`signoff sim signoff/rhoprint.toml flow --corner
-typ`), and the split by corner from a separate OpenSTA run on the same routed design and its
+The worst of each row comes from the flow bench in CI, and the split by corner from a separate OpenSTA run on the same routed design and its
 extracted parasitics, outside CI. The worst setup paths lie inside the ring counters at the slow
 corner. No path joins two ring domains. The logic bench (Icarus testbenches around the model
 in both ranges, a saturating ring, a start while busy, a reset in mid-evaluation, and a reset
@@ -442,3 +442,30 @@ tie (scripts/layout_rules.py, LU.b allows 20 um).
 .. figure:: rp_array_layout.png
 
    The left end of the array: the low dummy and rings 0 and 1 (drawn by layout/rp_array_png.py).
+
+Run cost
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Run
+     - Cost
+   * - Whole of `.ci/run` (CI)
+     - 406.8 CPU minutes, 65 minutes of wall time on 8 cores
+   * - Model bench, three corners (CI)
+     - 10,012 s of ngspice analysis time, of which the fast corner 4,073 s
+   * - Puf bench, 40 chips (CI)
+     - 133 CPU minutes of chips, 4 CPU minutes of Icarus
+   * - Whole macro, one high-range evaluation of 8 cycles, fast corner
+     - 119,550 timepoints, 2,046 to 2,465 s
+   * - Flow bench (OpenROAD, one thread)
+     - 239 CPU s
+   * - `make puf SEEDS=40 FIRST=1 RANGE=high`
+     - 110 CPU minutes of chips, 7 CPU minutes of Icarus
+   * - `make model-check CORNER=typ SEED=1`
+     - about 58 CPU minutes
+
+The CI figures come from a run with about 20 processes on 8 cores, where ngspice's analysis time
+(elapsed) overstates CPU time by up to about half. The README lists every bench.

@@ -10,8 +10,8 @@ the supply and temperature extremes each ring moves by its own amount with a sig
 0.9%, against a spread of about 8% between neighbours (`make mc`, below). The macro runs from
 1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13.0 MHz at the typical
 corner against a target near 20 MHz) serves authentication in the field, and the high range (32
-cycles, 135 to 137 MHz) is read in production test. Both frequencies come from the extracted
-array in CI, from the current and ratio benches.
+cycles, 137.1 MHz settled) is read in production test. Both frequencies come from the extracted
+array in CI, from the current bench and the model bench's block runs.
 
 ```
          VDDA                                                      VDDD
@@ -51,13 +51,13 @@ frequencies, and the logic figures from the RTL. Figures name the run that made 
 | startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.66 and 0.30, 1.00 and 0.41, 0.50 and 0.21 us | schematic, CI |
 | function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x4a87 and 0x520c), every count equal to its edge count | extracted array, CI (macro bench) |
 | function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs, every count equal to its edge count (middle ring 12, 10 and 15 counts low, 137, 86 and 181 high) | extracted array, CI |
-| model_agreement (every ring, 32 low-range and 8 high-range cycles, nominal chip) | at most 2 counts | typ, slow, fast | 1, 1 and 1 | model against the extracted array, `signoff sim signoff/rhoprint.toml model --corner CORNER` |
-| uniqueness (mean inter-chip distance, 780 pairs) | 0.42 to 0.58 | typ | 0.496 (0.125 to 0.875) | model fed with schematic mismatch frequencies, `make puf SEEDS=40 FIRST=1` |
-| ber (worst extreme, before masking) | at most 8% | typ | 2.97% at 1.08 V 0 C (1.09%, 0.94% and 1.72% at the other three) | same run |
-| ber_stretch | at most 4%, stretch | typ | 2.97%, met (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | same run |
-| within_chip_spread (the project's own row) | at least 2% | typ | 8.27% | schematic, same run |
-| logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, `signoff sim signoff/rhoprint.toml logic --corner typ` |
-| logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.116 ns, 0.060 ns, 0 | OpenROAD flow, `python3 scripts/flow.py` |
+| model_agreement (every ring, 32 low-range and 8 high-range cycles, nominal chip) | at most 2 counts | typ, slow, fast | 1, 1 and 1 | model against the extracted array, CI (model bench) |
+| uniqueness (mean inter-chip distance, 780 pairs) | 0.42 to 0.58 | typ | 0.496 (0.125 to 0.875) | model fed with schematic mismatch frequencies, CI (puf bench) |
+| ber (worst extreme, before masking) | at most 8% | typ | 2.97% at 1.08 V 0 C (1.09%, 0.94% and 1.72% at the other three) | model, CI (puf bench) |
+| ber_stretch | at most 4%, stretch | typ | 2.97%, met (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | model, CI |
+| within_chip_spread (the project's own row) | at least 2% | typ | 8.27% | schematic, CI (puf bench) |
+| logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, CI (logic bench) |
+| logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.117 ns, 0.064 ns, 0 | OpenROAD flow, CI (flow bench) |
 
 Other figures of the same runs, for the datasheet:
 
@@ -67,6 +67,10 @@ Other figures of the same runs, for the datasheet:
 | middle ring, low range | 13.00 MHz | 10.28 MHz | 15.33 MHz | extracted array, CI (current bench) |
 | VDDD current, low range (17 clock buffers and their pin loads) | 14.2 uA | 9.0 uA | 24.2 uA | extracted array, CI (current bench) |
 | VDDA current, low range, schematic array | 14.4 uA | | | schematic, `signoff sim signoff/rhoprint.toml current --corner typ --schematic` |
+| median ring, high range, settled | 137.10 MHz | 86.47 MHz | 181.56 MHz | extracted array, CI (model bench, block runs) |
+| VDDA current, high range, settled | 106.2 uA | 63.2 uA | 176.5 uA | extracted array, CI (model bench, block runs) |
+| VDDD current, high range | 135.9 uA | 76.5 uA | 212.0 uA | extracted array, CI (model bench, block runs) |
+| period jitter, low and high range (estimate from .noise) | 220 and 14.9 ps | 303 and 23.0 ps | 168 and 10.6 ps | CI (model bench, noise runs) |
 
 The low range runs at 13.0 MHz on the extracted array against about 22 MHz on the schematic,
 because the drawn ring nodes carry 1.8 to 2.3 fF of wiring beside their 2.1 fF MIM
@@ -278,32 +282,39 @@ only leakage from vbn and vbp. ngspice lowers trtol from 7 to 1 in any circuit w
 devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which took about 40% off its
 high-range runs.
 
-The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
-.ci/run on 8 cores, where each ngspice process had a core to itself, so its analysis time is its
-CPU time. Benches that run the array simulate the extracted netlist. The logic fault's macro run
-is timed from a single run of the same command without the patch (`make sim RANGE=low
-CORNER=typ CYCLES=4`). Two earlier CI runs of the same benches took the same timepoints and
-121.8 and 135.4 CPU minutes in all, so the CPU seconds carry about 10% of spread from run to run.
+The figures below are ngspice's own timepoints and analysis time of each run in the last CI run
+of .ci/run on 8 cores. That run had about 20 processes at once on the 8 cores, because the puf
+bench runs a chip a core beside signoff's own jobs, so ngspice's analysis time, which is elapsed
+time, overstates the CPU time of the deck and model runs by up to about half. The puf chips are
+timed by their own CPU time. Benches that run the array simulate the extracted netlist.
 
-| Bench | Runs in CI | Timepoints | CPU per run | CPU in all |
+| Bench | Runs in CI | Timepoints | Analysis time per run | In all |
 |---|---|---|---|---|
-| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 387 to 1,893 s | 3,412 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 718 and 761 s | 1,479 s |
-| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 186 to 273 s | 689 s |
-| current | 3 | 10,528 to 12,721 | 182 to 234 s | 616 s |
-| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 157 to 224 s | 580 s |
-| settle | 1 | 10,848 | 169 s | 169 s |
-| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 5 s | 129 s |
-| powerdown | 1 | 7,764 | 90 s | 90 s |
-| startup | 3 | 4,047 to 4,051 | 8 s | 24 s |
-| planted faults: start-up injector (startup at 3 corners), counter on every other edge (one 4-cycle macro run), counter cleared on ring enable (Icarus) | 5 | 4,043 to 4,050, and 15,366 for the macro run | 8 to 9 s, and 191 s | 369 s of wall time for the three |
-| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | 147 s | 150 s of wall time for the spec, 10 s for the rest |
+| model, three corners, each with four runs on the extracted array and two .noise runs | 12 | | | 10,012 s |
+| model, high-range macro run of the nominal chip, 8 cycles | 3 | 24,582 to 119,550 | 625 to 2,046 s | 4,286 s |
+| model, high-range block run from both enables, 3.1 us | 3 | 32,018 to 58,472 | 772 to 1,169 s | 3,107 s |
+| model, low-range macro run, 32 cycles | 3 | 26,421 to 34,755 | 558 to 804 s | 2,035 s |
+| model, low-range block run, 2.6 us | 3 | 5,718 to 6,816 | 184 to 210 s | 583 s |
+| puf, 40 mismatch chips of six conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | | 166 to 235 CPU s a chip | 7,969 CPU s of chips, 78 s of block runs, 246 CPU s of Icarus |
+| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 885 to 2,465 s | 5,272 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 1,452 and 1,494 s | 2,946 s |
+| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 312 to 616 s | 1,321 s |
+| current | 3 | 10,528 to 12,721 | 163 to 219 s | 561 s |
+| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 143 to 215 s | 543 s |
+| settle | 1 | 10,848 | 147 s | 147 s |
+| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 120 s |
+| powerdown | 1 | 7,764 | 87 s | 87 s |
+| startup | 3 | 4,047 to 4,051 | 9 to 12 s | 31 s |
+| flow, OpenROAD on one thread | 1 | | 239 CPU s | 239 CPU s |
+| logic, four Icarus testbenches | 1 | | about 20 s | about 20 s |
+| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic, about 7 CPU minutes), two logic faults (Icarus) | 6 | | | 496 s of wall time for the four |
+| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | | about 3 minutes of wall time |
 
-The high-range macro run at the fast corner (119,550 timepoints, 1,893 CPU s) is the longest
-single run, and sets the wall time of the rhoprint configuration on a machine with enough cores.
-The whole of `.ci/run` took 129.3 CPU minutes and 45 minutes of wall time on 8 cores, as it
-printed at its end, against a budget of 150 CPU minutes. On 2 cores the same work needs at least
-65 minutes.
+The whole of `.ci/run` took 406.8 CPU minutes and 65 minutes of wall time on 8 cores, as it
+printed at its end, against a budget of 220 CPU minutes, which is listed in signoff/pending
+(ci_cost). The high-range macro runs at the fast corner, in the function rows and in the model
+bench, are the longest single runs (119,550 timepoints each), and the puf bench's 40 chips
+are the largest single item. On 2 cores the same work needs at least 3.4 hours.
 
 Runs outside CI:
 
@@ -314,3 +325,7 @@ Runs outside CI:
 | `make isolation SEED=1`, 18 runs of 2.5 us | 26.6 CPU minutes, 11.4 minutes on 3 cores |
 | `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, three macro runs | 1,908 s (nominal 419 s, chips 1 and 2 735 s and 754 s, three side by side) |
 | `make sim RANGE=low CORNER=typ CYCLES=32`, nominal chip | 419 s, 29,321 timepoints |
+| `make puf SEEDS=40 FIRST=1`, low range | 132 CPU minutes of chips (166 to 244 s a chip, four at once beside other runs), 73 s of block runs, 236 CPU s of Icarus |
+| `make puf SEEDS=40 FIRST=1 RANGE=high` | 110 CPU minutes of chips (147 to 211 s a chip, four at once), 401 s of block runs, 430 CPU s of Icarus |
+| `make model-check CORNER=typ SEED=1`, six runs, four at once | about 58 CPU minutes (macro runs 872 s low and 1,481 s high, block runs 265 s and 865 s) |
+| `make model-check CORNER=typ`, through `signoff sim` | about 35 minutes of analysis time for the model bench at the typical corner (see the table above) |
