@@ -244,12 +244,12 @@ def draw_error(first, repeat):
     return float(np.max(np.abs(repeat / first - 1)))
 
 
-def checked_log(folder, code):
-    log_text = (folder / "run.log").read_text(errors="replace")
+def checked_log(folder, code, name="run.log"):
+    log_text = (folder / name).read_text(errors="replace")
     problems = [line for line in log_text.splitlines() if ERROR.search(line)]
     if code != 0 or problems:
         raise ChipError(f"ngspice exit {code}" + (f", {problems[0].strip()}" if problems else "")
-                        + f" (see {folder / 'run.log'})")
+                        + f" (see {folder / name})")
     return log_text
 
 

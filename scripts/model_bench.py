@@ -19,7 +19,6 @@ ROOT = chip.ROOT
 
 # the macro window opens 16 clk cycles after both enables rise and lasts 32 low-range or 8 high-range cycles
 PERIOD = 125e-9
-SETTLE_CYCLES = 16
 CYCLES = {"low": 32, "high": 8}
 ENABLE = 100e-9
 
@@ -144,9 +143,6 @@ def macro_deck(header, netlist, range_name):
 
 # runs
 
-ERROR = re.compile(r"\berror\b|timestep too small|singular matrix|no convergence|aborted", re.IGNORECASE)
-
-
 def ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(chip.spiceinit())
@@ -157,12 +153,10 @@ def ngspice(folder, name, text):
                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except OSError as error:
             raise ModelError(f"cannot start ngspice ({error})")
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    problems = [line for line in log_text.splitlines() if ERROR.search(line)]
-    if process.returncode != 0 or problems:
-        raise ModelError(f"{name}: ngspice exit {process.returncode}"
-                         + (f", {problems[0].strip()}" if problems else "") + f" (see {folder / name}.log)")
-    return log_text
+    try:
+        return chip.checked_log(folder, process.returncode, f"{name}.log")
+    except chip.ChipError as error:
+        raise ModelError(f"{name}: {error}")
 
 
 def statistics(log_text):
@@ -242,20 +236,12 @@ def analog_text(delay, points, jitter_s, range_name):
 # model against transistors
 
 def model_counts(image, folder, analog, range_name, finals, seed):
-    parameters = folder / f"model_{range_name}.txt"
     values = " ".join(f"{value:.10g}" for value in finals)
-    parameters.write_text(analog + f"\nfrequency_{range_name} {values}\nseed {seed}\n")
-    command = ["vvp", "-n", str(image), f"+analog={parameters}", f"+range={int(range_name == 'high')}",
-               f"+cycles={CYCLES[range_name]}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=puf.TIMEOUT, cwd=folder)
-    (folder / f"model_{range_name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or result.stderr:
-        raise ModelError(f"model, {range_name} range: vvp exit {result.returncode}")
     try:
-        response, counts = puf.parse_bench(result.stdout, seed)
+        return puf.run_model(image, folder, f"model_{range_name}", analog + f"\nfrequency_{range_name} {values}\nseed {seed}\n",
+                             range_name, CYCLES[range_name], seed)
     except puf.PufError as error:
         raise ModelError(f"model, {range_name} range: {error}")
-    return response, counts
 
 
 def transistor_counts(folder, range_name):
@@ -343,7 +329,7 @@ def run(folder, header, netlist, vdd, seed, jobs, ranges=("low", "high")):
         difference = [m - t for m, t in zip(model, transistors)]
         errors[name] = max(abs(value) for value in difference)
 
-        middle = float(np.median(finals))
+        middle = values["f_median_mhz"] * 1e6
         window = CYCLES[name] * PERIOD
         lines += block_lines
         lines.append(f"  count sigma from the jitter estimate over {CYCLES[name]} cycles: "

@@ -197,21 +197,27 @@ def parse_bench(text, seed):
     return response, counts
 
 
-def evaluate(image, folder, analog, range_name, cycles, seed, name, frequencies):
-    jitter = jitter_seed(seed, name)
-    parameters = folder / f"chip{seed}_{name}.txt"
-    parameters.write_text(parameter_text(analog, range_name, frequencies, jitter))
-    command = ["vvp", "-n", str(image), f"+analog={parameters}", f"+range={int(range_name == 'high')}", f"+cycles={cycles}"]
+# one evaluation of the model with the logic, from a parameter file written as stem.txt
+def run_model(image, folder, stem, parameters, range_name, cycles, seed):
+    path = folder / f"{stem}.txt"
+    path.write_text(parameters)
+    command = ["vvp", "-n", str(image), f"+analog={path}", f"+range={int(range_name == 'high')}", f"+cycles={cycles}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, cwd=folder)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise PufError(f"chip {seed} {name}: vvp did not finish ({error})")
-    (folder / f"chip{seed}_{name}.log").write_text(result.stdout + result.stderr)
+        raise PufError(f"vvp did not finish ({error})")
+    (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or result.stderr:
         first = (result.stdout + result.stderr).strip().splitlines()
-        raise PufError(f"chip {seed} {name}: vvp exit {result.returncode}, {first[0] if first else 'no output'}")
+        raise PufError(f"vvp exit {result.returncode}, {first[0] if first else 'no output'}")
+    return parse_bench(result.stdout, seed)
+
+
+def evaluate(image, folder, analog, range_name, cycles, seed, name, frequencies):
+    jitter = jitter_seed(seed, name)
     try:
-        return parse_bench(result.stdout, jitter)
+        return run_model(image, folder, f"chip{seed}_{name}", parameter_text(analog, range_name, frequencies, jitter),
+                         range_name, cycles, jitter)
     except PufError as error:
         raise PufError(f"chip {seed} {name}: {error}")
 
