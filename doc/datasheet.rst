@@ -453,13 +453,13 @@ Run cost
    * - Run
      - Cost
    * - Whole of `.ci/run` (CI)
-     - 406.8 CPU minutes, 65 minutes of wall time on 8 cores
+     - 395.2 CPU minutes, 61 minutes of wall time on 8 cores
    * - Model bench, three corners (CI)
-     - 10,012 s of ngspice analysis time, of which the fast corner 4,073 s
+     - 9,476 s of ngspice analysis time, of which the fast corner 4,211 s
    * - Puf bench, 40 chips (CI)
-     - 133 CPU minutes of chips, 4 CPU minutes of Icarus
+     - 129 CPU minutes of chips, 4 CPU minutes of Icarus
    * - Whole macro, one high-range evaluation of 8 cycles, fast corner
-     - 119,550 timepoints, 2,046 to 2,465 s
+     - 119,550 timepoints, 2,065 to 2,308 s
    * - Flow bench (OpenROAD, one thread)
      - 239 CPU s
    * - `make puf SEEDS=40 FIRST=1 RANGE=high`

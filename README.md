@@ -7,7 +7,7 @@ more than ring i+1. Every starving transistor works in weak inversion and is bia
 beta multiplier on rppd, so the threshold mismatch of the starving devices sets the order of the
 rings. Supply and reference current move every ring of a chip together, but not exactly: over
 the supply and temperature extremes each ring moves by its own amount with a sigma of 0.5% to
-0.9%, against a spread of about 8% between neighbours (`make mc`, below). The macro runs from
+0.9%, against a spread of about 8% between neighbours (`make mc SEEDS=4`, schematic, below). The macro runs from
 1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13.0 MHz at the typical
 corner against a target near 20 MHz) serves authentication in the field, and the high range (32
 cycles, 137.1 MHz settled) is read in production test. Both frequencies come from the extracted
@@ -246,7 +246,7 @@ earliest, and a start held high across reset is not an edge.
 
 The vbn and vbp lines are held stiff because every ring edge kicks them through the starving
 devices' gate-to-drain capacitance. With the lines held by their diodes alone, the rings of a
-mismatch chip pulled one another by up to 10%. The diodes charge the decoupling at six times the
+mismatch chip pulled one another by up to 10% (schematic, doc/failures.rst). The diodes charge the decoupling at six times the
 ring current at every enable, which keeps enable_settle at 1.21 us at the slow corner (settle
 bench, schematic), against 0.75 us without decoupling.
 
@@ -290,31 +290,31 @@ timed by their own CPU time. Benches that run the array simulate the extracted n
 
 | Bench | Runs in CI | Timepoints | Analysis time per run | In all |
 |---|---|---|---|---|
-| model, three corners, each with four runs on the extracted array and two .noise runs | 12 | | | 10,012 s |
-| model, high-range macro run of the nominal chip, 8 cycles | 3 | 24,582 to 119,550 | 625 to 2,046 s | 4,286 s |
-| model, high-range block run from both enables, 3.1 us | 3 | 32,018 to 58,472 | 772 to 1,169 s | 3,107 s |
-| model, low-range macro run, 32 cycles | 3 | 26,421 to 34,755 | 558 to 804 s | 2,035 s |
-| model, low-range block run, 2.6 us | 3 | 5,718 to 6,816 | 184 to 210 s | 583 s |
-| puf, 40 mismatch chips of six conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | | 166 to 235 CPU s a chip | 7,969 CPU s of chips, 78 s of block runs, 246 CPU s of Icarus |
-| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 885 to 2,465 s | 5,272 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 1,452 and 1,494 s | 2,946 s |
-| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 312 to 616 s | 1,321 s |
-| current | 3 | 10,528 to 12,721 | 163 to 219 s | 561 s |
-| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 143 to 215 s | 543 s |
-| settle | 1 | 10,848 | 147 s | 147 s |
-| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 120 s |
-| powerdown | 1 | 7,764 | 87 s | 87 s |
-| startup | 3 | 4,047 to 4,051 | 9 to 12 s | 31 s |
+| model, three corners, each with four runs on the extracted array and two .noise runs | 12 | | | 9,476 s |
+| model, high-range macro run of the nominal chip, 8 cycles | 3 | 24,582 to 119,550 | 622 to 2,065 s | 4,181 s |
+| model, high-range block run from both enables, 3.1 us | 3 | 32,018 to 58,472 | 694 to 1,226 s | 2,916 s |
+| model, low-range macro run, 32 cycles | 3 | 26,421 to 34,755 | 571 to 703 s | 1,937 s |
+| model, low-range block run, 2.6 us | 3 | 5,718 to 6,816 | 101 to 217 s | 443 s |
+| puf, 40 mismatch chips of six conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | | 164 to 234 CPU s a chip | 7,718 CPU s of chips, 73 s of block runs, 237 CPU s of Icarus |
+| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 619 to 2,308 s | 4,588 s |
+| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 1,234 and 1,265 s | 2,499 s |
+| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 282 to 469 s | 1,100 s |
+| current | 3 | 10,528 to 12,721 | 145 to 192 s | 504 s |
+| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 124 to 191 s | 487 s |
+| settle | 1 | 10,848 | 137 s | 137 s |
+| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 112 s |
+| powerdown | 1 | 7,764 | 79 s | 79 s |
+| startup | 3 | 4,047 to 4,051 | 10 to 13 s | 33 s |
 | flow, OpenROAD on one thread | 1 | | 239 CPU s | 239 CPU s |
 | logic, four Icarus testbenches | 1 | | about 20 s | about 20 s |
-| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic, about 7 CPU minutes), two logic faults (Icarus) | 6 | | | 496 s of wall time for the four |
+| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic, about 7 CPU minutes), two logic faults (Icarus) | 6 | | | 522 s of wall time for the four |
 | rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | | about 3 minutes of wall time |
 
-The whole of `.ci/run` took 406.8 CPU minutes and 65 minutes of wall time on 8 cores, as it
+The whole of `.ci/run` took 395.2 CPU minutes and 61 minutes of wall time on 8 cores, as it
 printed at its end, against a budget of 220 CPU minutes, which is listed in signoff/pending
 (ci_cost). The high-range macro runs at the fast corner, in the function rows and in the model
 bench, are the longest single runs (119,550 timepoints each), and the puf bench's 40 chips
-are the largest single item. On 2 cores the same work needs at least 3.4 hours.
+are the largest single item. On 2 cores the same work needs at least 3.3 hours.
 
 Runs outside CI:
 
