@@ -20,18 +20,11 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2)}
 
 GRID = 0.005
 NARROW = (0.15, 0.13)
+RING = (0.15, 0.40)
 STARVE = (0.5, 0.5)
 
 # the nmos row hangs below y = 0 and the pmos row stands on y = GAP, so every gate crosses
@@ -64,10 +57,6 @@ EN_P_Y = 3.04
 VDDA_RAIL = (3.37, 3.67)
 NWELL_TOP = 3.91
 
-# capacitors, 1.14 x 1.15 um like the schematic
-MIM_SIZE = (1.14, 1.15)
-MIM_DOWN_Y = -1.55
-
 # one slice, left to right. a diffusion column gives (net, contact) for the nmos and pmos
 # rows, where contact is None, "rail" (to vss or vdda), "gap" (into the gap), "up" (to the
 # sp1 link above the pmos row) or "via" (via1 to the n2 strap); a gate column gives (net,
@@ -77,7 +66,7 @@ SLICE = [
     ("r3", "d", ("vss", "rail"), ("vdda", "rail")),
     ("b3", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
     ("s3", "d", ("sn3", None), ("sp3", None)),
-    ("g3", "g", ("n2", NARROW, "gap"), ("n2", NARROW, "gap")),
+    ("g3", "g", ("n2", RING, "gap"), ("n2", RING, "gap")),
     ("d3", "d", ("n3", "gap"), ("n3", "gap")),
     # stage 1 nand, with the n3 clamp in the pmos row above its two extra nmos
     ("r1", "d", ("vss", "rail"), ("n3", None)),
@@ -85,7 +74,7 @@ SLICE = [
     ("v1", "d", ("sn1", None), ("vdda", "rail")),
     ("e1", "g", ("en", NARROW, "out"), ("vbp", STARVE, "out")),
     ("x1", "d", ("nx1", None), ("sp1", "up")),
-    ("g1", "g", ("n3", NARROW, "gap"), ("n3", NARROW, "gap")),
+    ("g1", "g", ("n3", RING, "gap"), ("n3", RING, "gap")),
     ("d1", "d", ("n1", "gap"), ("n1", "gap")),
     ("a1", "g", None, ("en", NARROW, "out")),
     # n2 clamp below the end of the nand's pmos tail
@@ -93,7 +82,7 @@ SLICE = [
     ("k2", "g", ("enb", NARROW, "out"), None),
     # stage 2, mirrored so that n1 reaches its gate under the n2 strap
     ("d2", "d", ("n2", "via"), ("n2", "via")),
-    ("g2", "g", ("n1", NARROW, "gap"), ("n1", NARROW, "gap")),
+    ("g2", "g", ("n1", RING, "gap"), ("n1", RING, "gap")),
     ("s2", "d", ("sn2", None), ("sp2", None)),
     ("b2", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
     ("r2", "d", ("vss", "rail"), ("vdda", "rail")),
@@ -127,11 +116,6 @@ SLICE = [
 LINKS = {"n3": ("d3", "g1"), "n1": ("d1", "gb"), "mid": ("db", "m2")}
 SPAN_NET = "n2"
 SPAN_ENDS = ("d2", "g3")
-
-# each node's capacitor sits on a via stack over its own metal, n2's above the rows and the
-# others below, because TopMetal1 plates couple across several um and neighbouring plates
-# should face each other only around their islands
-STACKS = {"n3": ("r1", 0.0, "down"), "n2": ("d2", -0.135, "up"), "n1": ("sb", 0.0, "down")}
 
 INDEX = {column[0]: index for index, column in enumerate(SLICE)}
 
@@ -396,10 +380,6 @@ def draw_contacts(cell):
 def draw_links(cell, pads):
     for net, (start, end) in LINKS.items():
         x0, x1 = sorted((center(start), center(end)))
-        if net in STACKS and net != SPAN_NET:
-            column, offset, side = STACKS[net]
-            x0 = min(x0, center(column) + offset)
-            x1 = max(x1, center(column) + offset)
         box(cell, METAL1, x0 - 0.08, LINK[0], x1 + 0.08, LINK[1])
     for x in pads.get("n1", []) + pads.get("n2", []) + pads.get("n3", []) + pads.get("mid", []):
         box(cell, METAL1, x - 0.08, PAD_Y - 0.13, x + 0.08, PAD_Y + 0.13)
@@ -417,71 +397,6 @@ def draw_links(cell, pads):
 
     # sp1 joins its two pmos contacts above the row
     box(cell, METAL1, center("x1") - 0.08, SP1_LINK[0], center("t1") + 0.08, SP1_LINK[1])
-
-
-def draw_stack(cell, x, y):
-    """Via stack from Metal1 (or Metal2) at (x, y) to a Metal5 island with its TopVia1."""
-    square(cell, METAL2, x, y, 0.38)
-    square(cell, VIA2, x, y, 0.19)
-    square(cell, METAL3, x, y, 0.38)
-    square(cell, VIA3, x, y, 0.19)
-    square(cell, METAL4, x, y, 0.38)
-    square(cell, VIA4, x, y, 0.19)
-    square(cell, METAL5, x, y, 0.62)
-    square(cell, TOPVIA1, x, y, 0.42)
-
-
-def vss_stack(cell, x, y):
-    via1(cell, x, y)
-    for metal, via in ((METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4)):
-        square(cell, metal, x, y, 0.38)
-        square(cell, via, x, y, 0.19)
-
-
-def draw_capacitors(cell):
-    width, length = MIM_SIZE
-    reach = 0.21 + 0.42
-    plates = {}
-    islands = []
-    for net, (column, offset, side) in STACKS.items():
-        x = snap(center(column) + offset)
-        islands.append(x)
-        if net == SPAN_NET:
-            y = sum(SPAN) / 2
-        else:
-            y = PAD_Y
-            box(cell, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-            via1(cell, x, y)
-        draw_stack(cell, x, y)
-        if side == "down":
-            mim_y = MIM_DOWN_Y
-        else:
-            # 0.5 um rather than 0.21 um between island and plate, which saves about 0.05 fF
-            # of Metal5 sidewall for 0.3 um more TopMetal1
-            mim_y = y + 0.31 + 0.50 + 0.6 + length / 2
-        box(cell, MIM, x - width / 2, mim_y - length / 2, x + width / 2, mim_y + length / 2)
-        square(cell, VMIM, x, mim_y, 0.42)
-        plate = (x - width / 2 - 0.6, mim_y - length / 2 - 0.6, x + width / 2 + 0.6, mim_y + length / 2 + 0.6)
-        box(cell, METAL5, *plate)
-        plates[net] = plate
-        box(cell, TOPMETAL1, x - 0.82, min(y, mim_y) - reach, x + 0.82, max(y, mim_y) + reach)
-        if side == "down":
-            # the lower plates reach the vss rail through a Metal5 tongue and a via stack
-            rail = sum(VSS_RAIL) / 2
-            box(cell, METAL5, x + 0.60, rail - 0.31, x + 1.17, plate[1] + 0.01)
-            vss_stack(cell, x + 0.88, rail)
-
-    # TopMetal1 plates of different nodes need 1.64 um between them
-    islands.sort()
-    gaps = [b - a for a, b in zip(islands, islands[1:])] + [islands[0] + PITCH - islands[-1]]
-    if min(gaps) < 3.28:
-        raise ValueError(f"capacitor stacks {islands} are closer than 3.28 um")
-
-    # the upper plate reaches vss through the lower plate on its right
-    upper = plates["n2"]
-    lower = plates["n1"]
-    box(cell, METAL5, upper[2] - 0.27, lower[3] - 0.25, upper[2], upper[1] + 0.01)
-    box(cell, METAL5, upper[2] - 0.27, lower[3] - 0.25, lower[0] + 0.01, lower[3])
 
 
 def draw_slice():
@@ -525,7 +440,6 @@ def draw_slice():
         square(cell, VIA2, x, y, 0.19)
     box(cell, METAL3, x - 0.10, EN_N_Y - 0.145, x + 0.10, EN_P_Y + 0.145)
 
-    draw_capacitors(cell)
     return cell
 
 

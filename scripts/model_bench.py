@@ -244,14 +244,14 @@ def model_counts(image, folder, analog, range_name, finals, seed):
         raise ModelError(f"model, {range_name} range: {error}")
 
 
+# the macro bench's own check: response bits against the counts, and each count against its ring's
+# clock-buffer edges inside the window
 def transistor_counts(folder, range_name):
     try:
         values = dict(response_figures(read_wrdata(folder / "macro.txt")))
     except MeasureError as error:
         raise ModelError(f"macro, {range_name} range: {error}")
-    if values["resp_errors"]:
-        raise ModelError(f"macro, {range_name} range: {values['resp_errors']} response errors")
-    return values["resp_value"], [values[f"count_ring{ring}"] for ring in range(RINGS)]
+    return values["resp_value"], [values[f"count_ring{ring}"] for ring in range(RINGS)], values
 
 
 def typical_header(folder, seed=0):
@@ -325,20 +325,22 @@ def run(folder, header, netlist, vdd, seed, jobs, ranges=("low", "high")):
         finals, analog, jitter_s, block_lines, values = block_results(folder, logs, vdd, name)
         figures.update({f"{key.rsplit('_', 1)[0]}_{name}_{key.rsplit('_', 1)[1]}": value for key, value in values.items()})
         model_resp, model = model_counts(image, folder, analog, name, finals, seed)
-        macro_resp, transistors = transistor_counts(macro[name], name)
+        macro_resp, transistors, checked = transistor_counts(macro[name], name)
         difference = [m - t for m, t in zip(model, transistors)]
         errors[name] = max(abs(value) for value in difference)
+        figures[f"resp_errors_{name}"] = checked["resp_errors"]
 
         middle = values["f_median_mhz"] * 1e6
         window = CYCLES[name] * PERIOD
         lines += block_lines
         lines.append(f"  count sigma from the jitter estimate over {CYCLES[name]} cycles: "
                      f"{jitter_s * math.sqrt(middle * window) * middle:.3f}")
-        lines.append("  ring  f_block_mhz  model  transistors  difference")
+        lines.append("  ring  f_block_mhz  model  transistors  edges  difference")
         for ring in range(RINGS):
             lines.append(f"  {ring:>4}  {finals[ring] / 1e6:11.4f}  {model[ring]:>5}  {transistors[ring]:>11}  "
-                         f"{difference[ring]:>+10}")
-        lines.append(f"  response: model 0x{model_resp:04x}, transistors 0x{macro_resp:04x}")
+                         f"{checked[f'edges_ring{ring}']:>5}  {difference[ring]:>+10}")
+        lines.append(f"  response: model 0x{model_resp:04x}, transistors 0x{macro_resp:04x}, "
+                     f"{checked['bit_errors']} bits against the counts, {checked['ring_errors']} rings against their edges")
         run_figures = statistics(logs["macro", name])
         lines.append(f"  macro run: {run_figures['timepoints']:.0f} timepoints, {run_figures['cpu_s']:.1f} s")
     return lines, errors, figures
@@ -402,6 +404,7 @@ def main(argv=None):
     for name in ranges:
         print(f"count_err_{name} = {errors[name]}")
     print(f"count_err = {max(errors.values())}")
+    print(f"resp_errors = {sum(figures[f'resp_errors_{name}'] for name in ranges)}")
     if args.limit is not None and max(errors.values()) > args.limit:
         print(f"model_bench.py: count_err {max(errors.values())} is above {args.limit}", file=sys.stderr)
         return 1

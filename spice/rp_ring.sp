@@ -6,24 +6,29 @@ xnenb enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 1, starved nand
-* starving pair at 0.5/0.5 matches the mirror diodes, gm/id near 20 at 0.25 uA, and its small area is the entropy
+* starving pair at 0.5/0.5 matches the mirror diodes, weak inversion at the 145 nA unit current, and
+* its small area is the entropy
+* the switching pairs are 0.4u long because their gates are the ring nodes' only load. with 0.13u
+* gates the starving node charge is shared back onto a ring node as light as this one, and the ring
+* settles at mid-rail. the longer gate adds about 1 fF a node, which is lighter than the mim plate
+* and its hookup that the first drawn slice needed
 xps1 sp1 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
 xpa1 n1 en sp1 vdda sg13_lv_pmos w=0.15u l=0.13u
-xpb1 n1 n3 sp1 vdda sg13_lv_pmos w=0.15u l=0.13u
-xna1 n1 n3 nx1 vss sg13_lv_nmos w=0.15u l=0.13u
+xpb1 n1 n3 sp1 vdda sg13_lv_pmos w=0.15u l=0.4u
+xna1 n1 n3 nx1 vss sg13_lv_nmos w=0.15u l=0.4u
 xnb1 nx1 en sn1 vss sg13_lv_nmos w=0.15u l=0.13u
 xns1 sn1 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * stage 2
 xps2 sp2 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xp2 n2 n1 sp2 vdda sg13_lv_pmos w=0.15u l=0.13u
-xn2 n2 n1 sn2 vss sg13_lv_nmos w=0.15u l=0.13u
+xp2 n2 n1 sp2 vdda sg13_lv_pmos w=0.15u l=0.4u
+xn2 n2 n1 sn2 vss sg13_lv_nmos w=0.15u l=0.4u
 xns2 sn2 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * stage 3
 xps3 sp3 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xp3 n3 n2 sp3 vdda sg13_lv_pmos w=0.15u l=0.13u
-xn3 n3 n2 sn3 vss sg13_lv_nmos w=0.15u l=0.13u
+xp3 n3 n2 sp3 vdda sg13_lv_pmos w=0.15u l=0.4u
+xn3 n3 n2 sn3 vss sg13_lv_nmos w=0.15u l=0.4u
 xns3 sn3 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * buffer, starved first stage
@@ -49,12 +54,4 @@ xcc2 n2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcc3 n3 en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 xccm mid enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcco ro en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
-
-* node loads
-* the starving nodes carry about as much capacitance as the ring nodes, and without
-* this load the ring settles at mid-rail instead of oscillating, so each ring node gets
-* the smallest mim plate the rules allow (1.14 x 1.15 um, about 2.1 fF)
-xcl1 n1 vss cap_cmim w=1.14u l=1.15u
-xcl2 n2 vss cap_cmim w=1.14u l=1.15u
-xcl3 n3 vss cap_cmim w=1.14u l=1.15u
 .ends rp_ring
