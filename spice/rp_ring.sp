@@ -6,7 +6,7 @@ xnenb enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 1, starved nand
-* starving pair at 0.5/0.5 matches the mirror diodes, weak inversion at the 145 nA unit current, and
+* starving pair at 0.5/0.5 matches the mirror diodes, weak inversion at the 138 nA unit current, and
 * its small area is the entropy
 * the switching pairs are 0.4u long because their gates are the ring nodes' only load. with 0.13u
 * gates the starving node charge is shared back onto a ring node as light as this one, and the ring
