@@ -99,11 +99,12 @@ their bench and come from the schematic too.
        together, and the first spread run of the whole array, stopped after 13 seeds, ranged
        from 8 MHz to 27 MHz.
      - serious
-     - The input diode and the bank are 4u by 4u, with the eleven high-range units switched at
-       gate and drain. The vbn and vbp diodes are stacks of sixteen 0.5/0.5 units (four strings
-       of four), so their channel length and threshold stay those of the starving devices.
-     - spread bench (40 seeds). ratio bench at every corner, nominal. A mismatch run of the ratio
-       at the slow corner is not in CI yet.
+     - The input diode and the bank units are 2u by 2u (first 4u by 4u, which stalled the high
+       range at the slow corner), with the eleven high-range units switched at gate and drain.
+       The vbn and vbp diodes are four 0.5/0.5 devices in series of 24 fingers each, so their
+       channel length and threshold stay those of the starving devices.
+     - spread bench (40 seeds). ratio bench at every corner, nominal, and with mismatch at the
+       slow and fast corners outside CI (README).
    * - C2
      - The per-slice currents given for review (0.54, 0.37 and 0.11 uA) add up to 18.3 uA over the
        array, not the 12.9 uA measured.
@@ -115,8 +116,8 @@ their bench and come from the schematic too.
      - At 65 CPU s per simulated microsecond for the macro and 130 for the high range, 14 macro
        runs and 240 frequency runs take 245 to 560 CPU minutes against 200.
      - moderate
-     - Open. The bench costs are measured in the CI run and given in the README, where the
-       whole run is compared with its 200 CPU minutes and 30 minutes.
+     - The bench costs are measured in the CI run and given in the README, where the whole run
+       is compared with its budget of 190 CPU minutes and 105 minutes of wall time on two cores.
      - README, CPU cost table.
    * - C4
      - With the PTAT reference at the fast corner (about 205 nA at 70 C with res_bcs) and
@@ -153,8 +154,9 @@ now covers it. Figures come from the schematic unless they name the extracted ar
        spread bench places the middle slice alone, and the macro bench's idle phases were cut.
        ngspice lowers trtol to 1 for circuits with XSPICE devices. The macro bench sets it back
        to 7, which took about 40% off its high-range runs on the extracted array (fast corner
-       3,545 to 1,893 CPU s). The whole of CI took 129.3 CPU minutes against 150. A chip still costs
-       157 to 186 CPU s against 90, which is in signoff/pending.
+       3,545 to 1,893 CPU s). The whole of CI then took 129.3 CPU minutes, before the model and
+       puf benches came in. The later chip bench and CI budget are in the review of the built
+       specification below.
      - README cost table, the time that .ci/run prints at its end.
    * - R1
      - vbn is held by its diode stack alone, with a pole near 6 MHz, and every ring edge kicks it.

@@ -189,9 +189,63 @@ each ring node's MIM.
 Fix, in part: the slice was redrawn with its NMOS and PMOS rows facing each other across the
 minimum NWell gap, straight rails for vbn, vbp, en and the supplies, and the ring nodes kept short.
 Ring 8 now carries 2.33 fF (n1), 2.24 fF (n2), 1.77 fF (n3) and 0.66 fF (mid), and the middle
-ring runs at 13.0 MHz (extracted). About 0.9 fF of each ring node is the hookup of its MIM, so
-the low range still runs about 40% below its target. The next step is a circuit change, a smaller
-or no MIM on each ring node now that the wiring loads it, or more starving current.
+ring ran at 13.0 MHz (extracted) from 12.57 uA. About 0.9 fF of each ring node was the hookup of
+its MIM, so the low range still ran about 40% below its target. The rest of the fix is in the next
+entry.
+
+Ring node load without the MIM
+------------------------------
+
+With the MIM and its hookup on every ring node, a ring node carried about 4 fF on the drawn array,
+and 20 MHz would have needed about 13.9 uA. Taking the MIM away brings back the failure of the
+first slice: with no load of its own, the schematic slice settles at mid-rail. Hand runs of one
+slice with the reference and the mirror bank at 165 nA (schematic, decks not committed) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Ring switching devices
+     - Node load added
+     - Typical
+     - Slow (1.08 V, 0 C)
+   * - 0.13u long
+     - none
+     - mid-rail at 0.56 V, 1.76 uA
+     - not run
+   * - 0.13u long
+     - 1.2 fF
+     - 34.4 MHz, 0.79 uA
+     - not run
+   * - 0.3u long
+     - none
+     - 56.0 MHz, swing 0.05 V to 1.01 V
+     - mid-rail at 0.49 V
+   * - 0.4u long
+     - none
+     - 42.0 MHz, swing 0.02 V to 1.05 V
+     - 58.9 MHz, swing 0.08 V to 0.90 V
+   * - 0.4u long
+     - 1.2 fF
+     - 22.7 MHz, 0.66 uA
+     -
+   * - 0.5u long
+     - none
+     - 34.1 MHz, swing 0.00 V to 1.07 V
+     - 46.0 MHz, swing 0.05 V to 0.94 V
+
+The 1.2 fF column stands for the wiring of the drawn slice. Writing the drawn junction areas of
+the starving nodes into the schematic (about a third of the kit's default) did not help: the
+0.13u and 0.3u slices still settled at mid-rail.
+
+Fix: the six switching devices of the ring are 0.4u long, and their gates are the ring nodes'
+only load besides the wiring. The schematic slice oscillates at every corner, and the drawn slice
+without its MIM plates carries 1.39 fF (n1), 1.15 fF (n2) and 0.78 fF (n3) of wiring. With the
+reference unchanged at 165 nA the extracted middle ring ran at 20.7 MHz low and 222.4 MHz high
+(current and ratio benches, typical), above the 180 MHz to 220 MHz of the high range, so the
+reference resistor was raised from twelve 121u to twelve 147u segments (138 nA). The extracted
+middle ring then runs at 19.75 MHz and 214.4 MHz from 12.93 uA (current and ratio benches,
+typical), and the settle bench reads 1.53 us at the slow corner at 145 nA.
 
 High range read slow by the integration
 ---------------------------------------
