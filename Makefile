@@ -8,11 +8,14 @@ IVERILOG ?= iverilog
 RTL := rtl/rp_seq.sv rtl/rp_counter.sv rtl/rp_compare.sv rtl/rp_readout.sv rtl/rp_logic.sv
 COSIM := build/logic/rp_logic.vvp
 SIM_OUT := build/sim/$(RANGE)_$(CORNER)_$(CYCLES)_$(SEED)
-SIM_RUN := $(if $(filter 0,$(SEED)),-not -path '*_sample_*',-path '*_sample_$(SEED)/*')
 
-.PHONY: all logic netlists sim test signoff mc isolation puf layout drc lvs pex model-check clean
+.PHONY: all packages logic netlists sim test signoff mc isolation puf layout drc lvs pex model-check clean
 
 all: logic
+
+# python packages that the scripts import, from PyPI on a machine without them
+packages:
+	@$(PYTHON) -c "import numpy, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy gdstk
 
 logic: $(COSIM)
 
@@ -20,25 +23,29 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rp_logic -o $@ $(RTL)
 
-netlists:
+netlists: packages
 	$(PYTHON) scripts/gen_netlists.py spice
 
-# arguments are checked before anything is built or simulated. signoff draws mismatch chips in
-# order, at least two, beside one nominal run, so SEED=n simulates chips 1 to n (or 1 and 2) and
-# prints chip n
+# arguments are checked before anything is built or simulated. SEED=0 runs the macro bench through
+# signoff, and SEED=n runs mismatch chip n alone, the kit's mismatch sections with seed n on the
+# extracted array
 sim:
 	@$(PYTHON) scripts/sim_args.py "$(RANGE)" "$(CORNER)" "$(CYCLES)" "$(SEED)"
-	@$(MAKE) --no-print-directory logic
-	@samples=$$(( $(SEED) == 0 ? 0 : $(SEED) < 2 ? 2 : $(SEED) )); \
-	command="signoff sim signoff/rhoprint.toml macro --corner $(CORNER) --samples $$samples \
+	@$(MAKE) --no-print-directory packages logic layout $(if $(filter 0,$(SEED)),,$(EXTRACTED))
+ifeq ($(SEED),0)
+	@command="signoff sim signoff/rhoprint.toml macro --corner $(CORNER) --samples 0 \
 		--at range=$(if $(filter high,$(RANGE)),1,0) --at cycles=$(CYCLES) --out $(SIM_OUT)"; \
 	echo "$$command"; $$command; \
 	status=$$?; \
-	run=$$(find $(SIM_OUT)/spec/macro -name macro.txt $(SIM_RUN) | head -n 1); \
+	run=$$(find $(SIM_OUT)/spec/macro -name macro.txt | head -n 1); \
 	$(PYTHON) scripts/measure.py response macro.txt --table --folder "$${run%/macro.txt}" || exit 1; \
 	exit $$status
+else
+	$(PYTHON) scripts/sim_args.py "$(RANGE)" "$(CORNER)" "$(CYCLES)" "$(SEED)" --simulate $(SIM_OUT)
+	$(PYTHON) scripts/measure.py response macro.txt --table --folder $(SIM_OUT)
+endif
 
-test: logic layout
+test: packages logic layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(PYTHON) tests/logic/run.py --synth
 	@mkdir -p build/netlists
@@ -50,11 +57,11 @@ test: logic layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-signoff: logic
+signoff: packages logic layout
 	signoff run signoff/rhoprint.toml
 
 # SEEDS chips from seed FIRST, one a core unless JOBS is given. SETTLE and WINDOW override the timing
-mc:
+mc: packages
 	$(PYTHON) scripts/mc.py --range $(RANGE) --seeds $(or $(SEEDS),40) --first $(or $(FIRST),1) \
 		$(if $(JOBS),--jobs $(JOBS)) $(if $(SETTLE),--settle $(SETTLE)) $(if $(WINDOW),--window $(WINDOW))
 
@@ -62,10 +69,10 @@ LAYOUT := build/layout/rp_array.gds
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/rp_array.py
+$(LAYOUT): layout/rp_array.py | packages
 	$(PYTHON) layout/rp_array.py $@
 
-drc: layout
+drc: packages layout
 	signoff run signoff/rp_array.toml --only drc
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT)
 
@@ -80,14 +87,14 @@ $(EXTRACTED): $(LAYOUT)
 	signoff extract signoff/rp_array.toml rp_array
 
 # each ring with all 17 running against the same ring alone, on mismatch chip SEED (default 1)
-isolation:
+isolation: packages
 	$(PYTHON) scripts/isolation.py --seed $(if $(filter-out 0,$(SEED)),$(SEED),1) $(if $(JOBS),--jobs $(JOBS))
 
 # SEEDS mismatch chips from seed FIRST in ngspice, one a core unless JOBS is given, then every chip
 # at nominal and the four extremes in the model with the logic. the window is 256 cycles in the low
 # range and 32 in the high range. ANALOG= gives a file of the model's delay, settle and jitter keys
 # in place of the block runs
-puf: logic
+puf: packages logic
 	$(PYTHON) scripts/puf.py --simulate --range $(RANGE) --seeds $(or $(SEEDS),40) --first $(or $(FIRST),1) \
 		$(if $(ANALOG),--analog $(ANALOG)) $(if $(JOBS),--jobs $(JOBS))
 
@@ -95,8 +102,9 @@ puf: logic
 # extracted array. the table of model and transistor counts is in the run's log
 MODEL_OUT := build/model/$(CORNER)
 
-model-check: logic
+model-check:
 	@$(PYTHON) scripts/sim_args.py low "$(CORNER)" 32 "$(SEED)"
+	@$(MAKE) --no-print-directory packages logic layout
 ifeq ($(SEED),0)
 	signoff sim signoff/rhoprint.toml model --corner $(CORNER) --samples 0 --out $(MODEL_OUT); \
 	status=$$?; log=$(MODEL_OUT)/spec/model/$(CORNER)/command.log; \
