@@ -86,7 +86,7 @@ pex: $(EXTRACTED)
 $(EXTRACTED): $(LAYOUT)
 	signoff extract signoff/rp_array.toml rp_array
 
-# each ring with all 17 running against the same ring alone, on mismatch chip SEED (default 1)
+# each ring with all 17 running against the same ring alone, on chip SEED of make mc (default 1)
 isolation: packages
 	$(PYTHON) scripts/isolation.py --seed $(if $(filter-out 0,$(SEED)),$(SEED),1) $(if $(JOBS),--jobs $(JOBS))
 
