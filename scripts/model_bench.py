@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chip  # noqa: E402
+import count_noise  # noqa: E402
 import puf  # noqa: E402
 from measure import RINGS, MeasureError, column, read_wrdata, response_figures, rising_edges  # noqa: E402
 
@@ -29,6 +30,9 @@ BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9},
          "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.1e-9}}
 BIN = 100e-9
 PROBE = "xmacro.ro{ring}"
+
+# noise sweeps reach down to 1 Hz for the flicker fit
+NOISE_FROM, NOISE_TO, NOISE_POINTS = 1, 1e9, 10
 
 
 class ModelError(Exception):
@@ -87,7 +91,9 @@ def block_deck(header, netlist, range_name):
 
 
 # a starving device of each polarity on the running bias lines, its drain held at mid-rail through a
-# noiseless 1 kohm, so that the output noise is the device's drain current noise times 1 kohm
+# noiseless 1 kohm, so that the output noise is the device's drain current noise times 1 kohm. a
+# second pair has its gates on noiseless sources set to the bias lines' operating point, and gives the
+# devices' own noise without the bias lines' noise, which every ring shares
 def noise_deck(header, netlist, range_name):
     high = int(range_name == "high")
     lines = [f"* rhoprint starving-device noise, {range_name} range, for the model's jitter estimate",
@@ -107,21 +113,41 @@ def noise_deck(header, netlist, range_name):
         "xp dp vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u",
         "rp dp mid 1k noisy=0",
         "",
+        "vgate_n gate_n 0 0",
+        "vgate_p gate_p 0 0",
+        "xnq dnq gate_n 0 0 sg13_lv_nmos w=0.5u l=0.5u",
+        "rnq dnq mid 1k noisy=0",
+        "xpq dpq gate_p vdda vdda sg13_lv_pmos w=0.5u l=0.5u",
+        "rpq dpq mid 1k noisy=0",
+        "",
         ".control",
         "* the beta multiplier needs gmin stepping to its operating point",
         "option itl1=2000 gminsteps=100",
         "op",
+        "let bias_n = v(vbn)",
+        "let bias_p = v(vbp)",
+        "alter vgate_n dc = $&bias_n",
+        "alter vgate_p dc = $&bias_p",
+        "op",
         "let current_n = (v(mid) - v(dn))/1k",
         "let current_p = (v(dp) - v(mid))/1k",
-        "print current_n current_p",
+        "let own_current_n = (v(mid) - v(dnq))/1k",
+        "let own_current_p = (v(dpq) - v(mid))/1k",
+        "print current_n current_p own_current_n own_current_p",
         "set wr_vecnames",
         "set wr_singlescale",
-        "noise v(dn) vmid dec 10 1e4 1e9",
-        "setplot noise1",
+        f"noise v(dn) vmid dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}",
+        "setplot previous",
         "wrdata noise_n.txt onoise_spectrum",
-        "noise v(dp) vmid dec 10 1e4 1e9",
-        "setplot noise3",
+        f"noise v(dp) vmid dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}",
+        "setplot previous",
         "wrdata noise_p.txt onoise_spectrum",
+        f"noise v(dnq) vmid dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}",
+        "setplot previous",
+        "wrdata own_noise_n.txt onoise_spectrum",
+        f"noise v(dpq) vmid dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}",
+        "setplot previous",
+        "wrdata own_noise_p.txt onoise_spectrum",
         ".endc",
         ".end", ""]
     return "\n".join(lines)
@@ -227,6 +253,35 @@ def jitter(folder, log_text, frequency):
     return math.sqrt(variance), currents, densities
 
 
+# a neighbour pair's count difference between an enrolment and a read tau later, from the starving
+# devices' own noise. the bias lines' noise moves every ring alike and is left out
+def count_noise_figures(folder, log_text, frequency, window):
+    currents, spectra = {}, {}
+    for polarity in "np":
+        found = {}
+        for key in (f"current_{polarity}", f"own_current_{polarity}"):
+            match = re.search(rf"^{key} = (\S+)$", log_text, flags=re.MULTILINE)
+            if not match:
+                raise ModelError(f"no {key} in the noise run")
+            found[key] = float(match.group(1))
+        own = found[f"own_current_{polarity}"]
+        if not abs(own / found[f"current_{polarity}"] - 1) < 0.01:
+            raise ModelError(f"own_current_{polarity} of {own:g} A is not the bias line's current: the gate was not set")
+        currents[polarity] = own
+        path = folder / f"own_noise_{polarity}.txt"
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise ModelError(f"{path.name}: {error}")
+        if data.shape[1] != 2:
+            raise ModelError(f"{path.name} is not a frequency and a spectrum column")
+        spectra[polarity] = (data[:, 0], (data[:, 1] / 1e3) ** 2)
+    try:
+        return count_noise.estimate(spectra, currents, frequency, window)
+    except count_noise.NoiseError as error:
+        raise ModelError(f"count noise: {error}")
+
+
 def analog_text(delay, points, jitter_s, range_name):
     settle = " ".join(f"{time * 1e9:.1f} {share:.6f}" for time, share in points)
     return "\n".join([f"delay_{range_name} {delay * 1e9:.4f}", f"jitter_{range_name} {jitter_s * 1e9:.6g}",
@@ -284,6 +339,17 @@ def block_work(folder, header, netlist, ranges):
     return work
 
 
+def count_lines(counts, fits, name, window):
+    lines = [f"  count noise estimate from .noise, a neighbour pair's read against its enrolment over "
+             f"{puf.CYCLES[name]} cycles ({window * 1e6:g} us), one sigma in counts:"]
+    for polarity, (flicker, white, error) in fits.items():
+        lines.append(f"    starving {polarity}mos own noise {flicker:.3g}/f + {white:.3g} A^2/Hz, corner "
+                     f"{flicker / white / 1e3 if white else math.inf:.3g} kHz, fit within {error:.1%}")
+    for tau in count_noise.TAUS:
+        lines.append(f"    tau {tau:>3}: flicker {counts[f'flicker_{tau}']:.4f}, white {counts[f'white_{tau}']:.4f}")
+    return lines
+
+
 def block_results(folder, logs, vdd, name):
     finals, delay, points = block_figures(folder / name / f"block_{name}.txt", name, vdd)
     middle = float(np.median(finals))
@@ -293,9 +359,13 @@ def block_results(folder, logs, vdd, name):
              f"  jitter estimate from .noise: starving currents {currents['n'] * 1e9:.0f} and "
              f"{currents['p'] * 1e9:.0f} nA, {densities['n'] * 1e12:.3f} and {densities['p'] * 1e12:.3f} "
              f"pA/rtHz at {middle / 1e6:.2f} MHz, period jitter {jitter_s * 1e12:.1f} ps"]
+    window = puf.CYCLES[name] * PERIOD
+    counts, fits, _, _ = count_noise_figures(folder / name, logs["noise", name], middle, window)
+    lines += count_lines(counts, fits, name, window)
     figures = statistics(logs["block", name])
     lines.append(f"  block run: {figures['timepoints']:.0f} timepoints, {figures['cpu_s']:.1f} s")
     values = {"f_median_mhz": middle / 1e6, "delay_ns": delay * 1e9, "jitter_ps": jitter_s * 1e12}
+    values.update({f"{key.split('_')[0]}_count_sigma_{key.split('_')[1]}": value for key, value in counts.items()})
     for key in ("ivdda_ua", "ivddd_ua"):
         match = re.search(rf"^{key} = (\S+)$", logs["block", name], flags=re.MULTILINE)
         if not match:
@@ -398,7 +468,9 @@ def main(argv=None):
           "transistor counts from the whole macro at the same corner")
     print("\n".join(lines))
     print("figures of the block runs, settled: median ring frequency, enable to first edge, period jitter "
-          "(an estimate), supply currents")
+          "(an estimate), count sigma of a neighbour pair's read against its enrolment 1 s, 1 day and 10 years "
+          "before over the 256-cycle low and 32-cycle high window, flicker and white parts (estimates from "
+          ".noise), supply currents")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     for name in ranges:

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import count_noise  # noqa: E402
 import model_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -110,6 +111,58 @@ def test_jitter_fails_without_a_current_or_a_started_reference(tmp_path):
     (tmp_path / "noise_p.txt").write_text("frequency onoise_spectrum\n1e4\n")
     with pytest.raises((model_bench.ModelError, ValueError)):
         model_bench.jitter(tmp_path, "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n", 13e6)
+
+
+def own_noise_files(folder, flicker, white):
+    frequencies = np.logspace(0, 9, 91)
+    for polarity in "np":
+        density = np.sqrt(flicker[polarity] / frequencies + white[polarity])
+        rows = "\n".join(f"{f:.8e} {value * 1e3:.8e}" for f, value in zip(frequencies, density))
+        (folder / f"own_noise_{polarity}.txt").write_text(f" frequency       onoise_spectrum\n{rows}\n")
+
+
+OWN_LOG = "current_n = 3.0e-07\ncurrent_p = 2.0e-07\nown_current_n = 3.001e-07\nown_current_p = 2.0e-07\n"
+
+
+def test_count_noise_from_known_own_noise(tmp_path):
+    flicker, white = {"n": 3e-20, "p": 4e-20}, {"n": 8e-26, "p": 9e-26}
+    own_noise_files(tmp_path, flicker, white)
+    window = 256 * model_bench.PERIOD
+    figures, fits, h, level = model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+    assert fits["n"][0] == pytest.approx(3e-20, rel=1e-4) and fits["p"][1] == pytest.approx(9e-26, rel=1e-4)
+    assert h == pytest.approx((3e-20 / 3.001e-7**2 + 4e-20 / 2e-7**2) / 12, rel=1e-4)
+    counts = 20e6 * window
+    expected = 2 * counts * math.sqrt(h * count_noise.flicker_weight(window, 1.0))
+    assert figures["flicker_1s"] == pytest.approx(expected, rel=2e-3)
+    assert figures["white_10y"] == pytest.approx(2 * counts * math.sqrt(level / (2 * window)), rel=1e-4)
+
+
+def test_count_noise_fails_on_a_missing_gate_or_file(tmp_path):
+    own_noise_files(tmp_path, {"n": 3e-20, "p": 4e-20}, {"n": 8e-26, "p": 9e-26})
+    window = 256 * model_bench.PERIOD
+    with pytest.raises(model_bench.ModelError, match="gate was not set"):
+        model_bench.count_noise_figures(tmp_path, OWN_LOG.replace("own_current_p = 2.0e-07", "own_current_p = 1e-12"),
+                                        20e6, window)
+    with pytest.raises(model_bench.ModelError, match="no own_current_n"):
+        model_bench.count_noise_figures(tmp_path, "current_n = 3.0e-07\ncurrent_p = 2.0e-07\n", 20e6, window)
+    (tmp_path / "own_noise_p.txt").write_text("frequency onoise_spectrum\n1 2e-7\n10 zero\n")
+    with pytest.raises(model_bench.ModelError, match="own_noise_p"):
+        model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+    (tmp_path / "own_noise_p.txt").unlink()
+    with pytest.raises(model_bench.ModelError, match="own_noise_p"):
+        model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+
+
+def test_noise_deck_sets_the_own_gates_and_sweeps_down(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    text = model_bench.noise_deck(tmp_path / "header.spice", tmp_path / "rp_array.spice", "low")
+    lines = text.splitlines()
+    assert lines.index("alter vgate_n dc = $&bias_n") < lines.index("op", lines.index("alter vgate_n dc = $&bias_n"))
+    assert sum(line.startswith("noise v(") and " dec 10 1 1e+09" in line for line in lines) == 4
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == [
+        "noise_n.txt", "noise_p.txt", "own_noise_n.txt", "own_noise_p.txt"]
+    assert not any("klu" in line.lower() for line in lines)
 
 
 def test_macro_deck_sets_range_and_cycles(tmp_path):
