@@ -23,7 +23,7 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s rp_logic -o $@ $(RTL)
 
-netlists: packages
+netlists:
 	$(PYTHON) scripts/gen_netlists.py spice
 
 # arguments are checked before anything is built or simulated. SEED=0 runs the macro bench through

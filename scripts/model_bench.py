@@ -136,6 +136,7 @@ def noise_deck(header, netlist, range_name):
         "print current_n current_p own_current_n own_current_p",
         "set wr_vecnames",
         "set wr_singlescale",
+        "* plot numbers follow the op runs, so each spectrum is taken as the plot before the integrated one",
         f"noise v(dn) vmid dec {NOISE_POINTS} {NOISE_FROM:g} {NOISE_TO:g}",
         "setplot previous",
         "wrdata noise_n.txt onoise_spectrum",
