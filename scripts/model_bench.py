@@ -345,7 +345,7 @@ def count_lines(counts, fits, name, window):
              f"{puf.CYCLES[name]} cycles ({window * 1e6:g} us), one sigma in counts:"]
     for polarity, (flicker, white, error) in fits.items():
         lines.append(f"    starving {polarity}mos own noise {flicker:.3g}/f + {white:.3g} A^2/Hz, corner "
-                     f"{flicker / white / 1e3 if white else math.inf:.3g} kHz, fit within {error:.1%}")
+                     f"{flicker / white / 1e3 if white else math.inf:.3g} kHz, fit within {error:.2%}")
     for tau in count_noise.TAUS:
         lines.append(f"    tau {tau:>3}: flicker {counts[f'flicker_{tau}']:.4f}, white {counts[f'white_{tau}']:.4f}")
     return lines
