@@ -8,6 +8,8 @@ IVERILOG ?= iverilog
 RTL := rtl/rp_seq.sv rtl/rp_counter.sv rtl/rp_compare.sv rtl/rp_readout.sv rtl/rp_logic.sv
 COSIM := build/logic/rp_logic.vvp
 SIM_OUT := build/sim/$(RANGE)_$(CORNER)_$(CYCLES)_$(SEED)
+SIGNOFF_SIM := signoff sim signoff/rhoprint.toml macro --corner $(CORNER) --samples 0 \
+	--at range=$(if $(filter high,$(RANGE)),1,0) --at cycles=$(CYCLES) --out $(SIM_OUT)
 
 .PHONY: all packages logic netlists sim test signoff mc isolation puf layout drc lvs pex model-check clean
 
@@ -33,9 +35,7 @@ sim:
 	@$(PYTHON) scripts/sim_args.py "$(RANGE)" "$(CORNER)" "$(CYCLES)" "$(SEED)"
 	@$(MAKE) --no-print-directory packages logic layout $(if $(filter 0,$(SEED)),,$(EXTRACTED))
 ifeq ($(SEED),0)
-	@command="signoff sim signoff/rhoprint.toml macro --corner $(CORNER) --samples 0 \
-		--at range=$(if $(filter high,$(RANGE)),1,0) --at cycles=$(CYCLES) --out $(SIM_OUT)"; \
-	echo "$$command"; $$command; \
+	@echo "$(SIGNOFF_SIM)"; $(SIGNOFF_SIM); \
 	status=$$?; \
 	run=$$(find $(SIM_OUT)/spec/macro -name macro.txt | head -n 1); \
 	$(PYTHON) scripts/measure.py response macro.txt --table --folder "$${run%/macro.txt}" || exit 1; \
@@ -46,6 +46,7 @@ else
 endif
 
 test: packages logic layout
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(PYTHON) tests/logic/run.py --synth
 	@mkdir -p build/netlists

@@ -45,6 +45,7 @@ def first(lines, text):
     (["mc"], "scripts/mc.py", []),
     (["isolation"], "scripts/isolation.py", []),
     (["pex"], EXTRACT, [LAYOUT]),
+    (["test"], "-m pytest -q", [LOGIC, LAYOUT, "import pytest"]),
     (["drc"], "signoff run signoff/rp_array.toml --only drc", [LAYOUT]),
 ])
 def test_target_builds_what_it_places(clone, arguments, placed, needs):
