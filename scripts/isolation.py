@@ -58,9 +58,12 @@ def with_probes(text, probes, stop=False):
 
 
 def netlist(folder, alone):
+    files = chip.kit_netlist()
+    if ARRAY not in files:
+        raise ChipError(f"the chip bench does not include {ARRAY}, so no ring can be stopped")
     path = folder / "rp_array.sp"
     path.write_text(array_text(alone))
-    return [path if file == ARRAY else file for file in chip.kit_netlist()]
+    return [path if file == ARRAY else file for file in files]
 
 
 def timing(start, stop, step):

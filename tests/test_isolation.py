@@ -84,3 +84,14 @@ def test_same_draw_compares_every_offset():
         isolation.drawn("Circuit: rhoprint\n")
     with pytest.raises(ChipError):
         isolation.drawn(LOG.replace("2.186835e-03", "2.18x"))
+
+
+def test_netlist_replaces_the_array(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    netlist = isolation.netlist(tmp_path, 2)
+    assert tmp_path / "rp_array.sp" in netlist and isolation.ARRAY not in netlist
+    assert "xring2 vdda vss vbn vbp en ro2 rp_ring" in (tmp_path / "rp_array.sp").read_text()
+    monkeypatch.setattr(isolation.chip, "kit_netlist", lambda: [tmp_path / "other_array.sp"])
+    with pytest.raises(ChipError, match="no ring can be stopped"):
+        isolation.netlist(tmp_path, 2)
