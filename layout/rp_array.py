@@ -24,7 +24,7 @@ PIN = {METAL1: (8, 2), METAL2: (10, 2)}
 
 GRID = 0.005
 NARROW = (0.15, 0.13)
-RING = (0.15, 0.40)
+SWITCH = (0.30, 0.13)
 STARVE = (0.5, 0.5)
 
 # the nmos row hangs below y = 0 and the pmos row stands on y = GAP, so every gate crosses
@@ -51,40 +51,38 @@ VBN_Y = -2.60
 EN_N_Y = -3.04
 ENB_Y = -3.45
 VSS_RAIL = (-4.14, -3.84)
-SP1_LINK = (1.50, 1.66)
 VBP_Y = 2.60
 EN_P_Y = 3.04
 VDDA_RAIL = (3.37, 3.67)
 NWELL_TOP = 3.91
 
 # one slice, left to right. a diffusion column gives (net, contact) for the nmos and pmos
-# rows, where contact is None, "rail" (to vss or vdda), "gap" (into the gap), "up" (to the
-# sp1 link above the pmos row) or "via" (via1 to the n2 strap); a gate column gives (net,
+# rows, where contact is None, "rail" (to vss or vdda), "gap" (into the gap) or "via" (via1
+# to the n2 strap); a gate column gives (net,
 # size, contact) with contact "gap", "out" (beyond its own row) or "bar" (the mid bar)
 SLICE = [
-    # stage 3
+    # stage 3, switch next to the rail and starving device next to the ring node
     ("r3", "d", ("vss", "rail"), ("vdda", "rail")),
-    ("b3", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
+    ("g3", "g", ("n2", SWITCH, "gap"), ("n2", SWITCH, "gap")),
     ("s3", "d", ("sn3", None), ("sp3", None)),
-    ("g3", "g", ("n2", RING, "gap"), ("n2", RING, "gap")),
+    ("b3", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
     ("d3", "d", ("n3", "gap"), ("n3", "gap")),
-    # stage 1 nand, with the n3 clamp in the pmos row above its two extra nmos
+    # stage 1 nand, with the n3 clamp in the pmos row beside the en switch
     ("r1", "d", ("vss", "rail"), ("n3", None)),
-    ("c1", "g", ("vbn", STARVE, "out"), ("en", NARROW, "out")),
-    ("v1", "d", ("sn1", None), ("vdda", "rail")),
-    ("e1", "g", ("en", NARROW, "out"), ("vbp", STARVE, "out")),
-    ("x1", "d", ("nx1", None), ("sp1", "up")),
-    ("g1", "g", ("n3", RING, "gap"), ("n3", RING, "gap")),
+    ("e1", "g", ("en", NARROW, None), ("en", NARROW, "out")),
+    ("x1", "d", ("nx1", None), ("vdda", "rail")),
+    ("g1", "g", ("n3", SWITCH, "gap"), ("n3", SWITCH, "gap")),
+    ("v1", "d", ("sn1", None), ("sp1", None)),
+    ("b1", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
     ("d1", "d", ("n1", "gap"), ("n1", "gap")),
-    ("a1", "g", None, ("en", NARROW, "out")),
-    # n2 clamp below the end of the nand's pmos tail
-    ("t1", "d", ("vss", "rail"), ("sp1", "up")),
+    # n2 clamp
+    ("t1", "d", ("vss", "rail"), None),
     ("k2", "g", ("enb", NARROW, "out"), None),
     # stage 2, mirrored so that n1 reaches its gate under the n2 strap
     ("d2", "d", ("n2", "via"), ("n2", "via")),
-    ("g2", "g", ("n1", RING, "gap"), ("n1", RING, "gap")),
-    ("s2", "d", ("sn2", None), ("sp2", None)),
     ("b2", "g", ("vbn", STARVE, "out"), ("vbp", STARVE, "out")),
+    ("s2", "d", ("sn2", None), ("sp2", None)),
+    ("g2", "g", ("n1", SWITCH, "gap"), ("n1", SWITCH, "gap")),
     ("r2", "d", ("vss", "rail"), ("vdda", "rail")),
     # n1 clamp
     ("k1", "g", None, ("en", NARROW, "out")),
@@ -370,8 +368,6 @@ def draw_contacts(cell):
                     metal1_run(cell, x, y, VDDA_RAIL[0])
             elif contact == "gap":
                 metal1_run(cell, x, y, PAD_Y)
-            elif contact == "up":
-                metal1_run(cell, x, y, SP1_LINK[1])
             elif contact == "via":
                 box(cell, METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
                 via1(cell, x, y)
@@ -387,16 +383,15 @@ def draw_links(cell, pads):
     # n2 strap and span on Metal2
     strap = center(SPAN_ENDS[0])
     top = contact_y(INDEX[SPAN_ENDS[0]], 1)
-    box(cell, METAL2, strap - 0.10, SPAN[0], strap + 0.10, top + 0.145)
-    # the span comes up beside the stage 3 gate, away from the n3 strap
-    gate = center(SPAN_ENDS[1]) - 0.10
+    bottom = min(SPAN[0], contact_y(INDEX[SPAN_ENDS[0]], 0) - 0.145)
+    box(cell, METAL2, strap - 0.10, bottom, strap + 0.10, top + 0.145)
+    # the span comes up beside the stage 3 gate, away from the rail straps
+    gate = center(SPAN_ENDS[1]) + 0.10
     box(cell, METAL2, gate - 0.10, SPAN[0], strap + 0.10, SPAN[1])
     box(cell, METAL2, gate - 0.10, SPAN[0], gate + 0.10, PAD_Y + 0.145)
     box(cell, METAL1, gate - 0.105, PAD_Y - 0.215, gate + 0.105, PAD_Y + 0.215)
     via1(cell, gate, PAD_Y)
 
-    # sp1 joins its two pmos contacts above the row
-    box(cell, METAL1, center("x1") - 0.08, SP1_LINK[0], center("t1") + 0.08, SP1_LINK[1])
 
 
 def draw_slice():

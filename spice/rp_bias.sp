@@ -29,20 +29,20 @@ xndc cascode cascode ngate vss sg13_lv_nmos w=1u l=1u
 xnkc cdrain cascode kdrain vss sg13_lv_nmos w=4u l=1u
 
 * source resistor
-* twelve 147u segments of 1u rppd, about 455 kohm, for 138 nA at 27 C. the kit's weak-inversion
+* twelve 163u segments of 1u rppd, about 510 kohm, for 125 nA at 27 C. the kit's weak-inversion
 * slope puts about 1.14 UT ln(8) on the k source, not UT ln(8), so the value is above UT ln(8) / I.
-xr1 ksource r1 vss rppd w=1u l=147u
-xr2 r1 r2 vss rppd w=1u l=147u
-xr3 r2 r3 vss rppd w=1u l=147u
-xr4 r3 r4 vss rppd w=1u l=147u
-xr5 r4 r5 vss rppd w=1u l=147u
-xr6 r5 r6 vss rppd w=1u l=147u
-xr7 r6 r7 vss rppd w=1u l=147u
-xr8 r7 r8 vss rppd w=1u l=147u
-xr9 r8 r9 vss rppd w=1u l=147u
-xr10 r9 r10 vss rppd w=1u l=147u
-xr11 r10 r11 vss rppd w=1u l=147u
-xr12 r11 vss vss rppd w=1u l=147u
+xr1 ksource r1 vss rppd w=1u l=163u
+xr2 r1 r2 vss rppd w=1u l=163u
+xr3 r2 r3 vss rppd w=1u l=163u
+xr4 r3 r4 vss rppd w=1u l=163u
+xr5 r4 r5 vss rppd w=1u l=163u
+xr6 r5 r6 vss rppd w=1u l=163u
+xr7 r6 r7 vss rppd w=1u l=163u
+xr8 r7 r8 vss rppd w=1u l=163u
+xr9 r8 r9 vss rppd w=1u l=163u
+xr10 r9 r10 vss rppd w=1u l=163u
+xr11 r10 r11 vss rppd w=1u l=163u
+xr12 r11 vss vss rppd w=1u l=163u
 
 * pmos mirror and output
 * moderate inversion (gm/id 16 to 21) and 16 um2 each for about 1% current matching, and the long

@@ -1,4 +1,4 @@
-* rp_mirror: starving bias for the ring array, one or twelve times the reference current
+* rp_mirror: starving bias for the ring array, one or twenty times the reference current
 * rp_stack_n, rp_stack_p: four in series of 24 0.5/0.5 fingers
 * the diodes that set vbn and vbp are built from the ring's own starving finger, because a
 * single long device has a threshold about 80 mV away from that of the 0.5u channel. in weak
@@ -28,17 +28,18 @@ xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 * the input diode and the bank only have to match each other. they are 2u by 2u because their
 * mismatch is common to all 17 rings, and in weak inversion a 0.5u pair (about 11 mV of threshold
 * difference) would move every ring of a chip by about 35%. with 4u by 4u units the high range
-* did not start within 2.5 us of enable at the slow corner, because the reference charges all 73
-* unit gates on ibias.
+* did not start within 2.5 us of enable at the slow corner, because the reference charges every
+* unit gate on ibias.
 xnin ibias ibias vss vss sg13_lv_nmos w=2u l=2u
 
-* nmos bank, six units always on and 66 more in the high range
+* nmos bank, six units always on and 114 more in the high range
 * each unit is the input diode, drawn as a finger of a wider device, because a single wide channel
 * carries about twice the current of the same width in fingers here. the high-range units take
-* their gate through a switch, so in the low range ibias carries seven unit gates and not 73.
-* the current ratio is 12 and not 10 because switching delay and moderate inversion take 15% to
-* 30% off the frequency ratio in the high range, most at the slow corner, and 12 puts the
-* frequency ratio near the geometric middle of its window at the slow and fast corners
+* their gate through a switch, so in the low range ibias carries seven unit gates and not 121.
+* the current ratio is 20 because the ring's frequency grows only about half as fast as its
+* current between the ranges (moderate inversion of the starving devices and the fixed delay of
+* the switches), and 20 puts the high range near 200 MHz with a frequency ratio of 8.7 to 10.6
+* over the corners
 xnu0 low ibias vss vss sg13_lv_nmos w=12u l=2u ng=6
 xnu1 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
 xnu2 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
@@ -51,6 +52,14 @@ xnu8 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
 xnu9 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
 xnu10 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
 xnu11 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu12 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu13 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu14 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu15 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu16 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu17 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu18 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu19 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
 
 * range switch
 xnrl range_lo range_hi vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -63,7 +72,7 @@ xcsw ibias_hi range_lo vss vss sg13_lv_nmos w=0.15u l=0.13u
 * are switched, the always-on units by en and the others by range_hi. the switches are short
 * because this kit's short nmos leaks least, and they drop under 10 mV at the fast corner.
 xsw0 vbp en low vss sg13_lv_nmos w=4u l=0.13u
-xsw vbp range_hi hs vss sg13_lv_nmos w=8u l=0.13u
+xsw vbp range_hi hs vss sg13_lv_nmos w=12u l=0.13u
 
 * pmos diode sets vbp
 xpd vbp vbp vdda vdda rp_stack_p

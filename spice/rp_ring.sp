@@ -6,30 +6,29 @@ xnenb enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * stage 1, starved nand
-* starving pair at 0.5/0.5 matches the mirror diodes, weak inversion at the 138 nA unit current, and
-* its small area is the entropy
-* the switching pairs are 0.4u long because their gates are the ring nodes' only load. with 0.13u
-* gates the starving node charge is shared back onto a ring node as light as this one, and the ring
-* settles at mid-rail. the longer gate adds about 1 fF a node, which is lighter than the mim plate
-* and its hookup that the first drawn slice needed
-xps1 sp1 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xpa1 n1 en sp1 vdda sg13_lv_pmos w=0.15u l=0.13u
-xpb1 n1 n3 sp1 vdda sg13_lv_pmos w=0.15u l=0.4u
-xna1 n1 n3 nx1 vss sg13_lv_nmos w=0.15u l=0.4u
-xnb1 nx1 en sn1 vss sg13_lv_nmos w=0.15u l=0.13u
-xns1 sn1 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+* starving pair at 0.5/0.5 matches the mirror diodes, weak inversion at the unit current, and its
+* small area is the entropy
+* each starving device sits next to the ring node and its switch next to the rail. with the switch
+* next to the node, the node took the charge of the starving node at every edge, and a ring this
+* light ran in a fast mode of partial swing or stopped at mid-rail
+* no pmos for en, because the n1 clamp holds n1 high while en is low
+xps1 n1 vbp sp1 vdda sg13_lv_pmos w=0.5u l=0.5u
+xpb1 sp1 n3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xns1 n1 vbn sn1 vss sg13_lv_nmos w=0.5u l=0.5u
+xna1 sn1 n3 nx1 vss sg13_lv_nmos w=0.3u l=0.13u
+xnb1 nx1 en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * stage 2
-xps2 sp2 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xp2 n2 n1 sp2 vdda sg13_lv_pmos w=0.15u l=0.4u
-xn2 n2 n1 sn2 vss sg13_lv_nmos w=0.15u l=0.4u
-xns2 sn2 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+xps2 n2 vbp sp2 vdda sg13_lv_pmos w=0.5u l=0.5u
+xp2 sp2 n1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xns2 n2 vbn sn2 vss sg13_lv_nmos w=0.5u l=0.5u
+xn2 sn2 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * stage 3
-xps3 sp3 vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xp3 n3 n2 sp3 vdda sg13_lv_pmos w=0.15u l=0.4u
-xn3 n3 n2 sn3 vss sg13_lv_nmos w=0.15u l=0.4u
-xns3 sn3 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+xps3 n3 vbp sp3 vdda sg13_lv_pmos w=0.5u l=0.5u
+xp3 sp3 n2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xns3 n3 vbn sn3 vss sg13_lv_nmos w=0.5u l=0.5u
+xn3 sn3 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * buffer, starved first stage
 xpsb spb vbp vdda vdda sg13_lv_pmos w=0.5u l=0.5u
