@@ -53,7 +53,7 @@ def test_array_refuses_an_unknown_netlist(tmp_path):
 
 def test_probes_name_every_ring_transistor():
     probes = isolation.draw_probes()
-    assert len(probes) == 17 * 31
+    assert len(probes) == 17 * 30
     assert "print @n.xmacro.xanalog.xarray.xring0.xns1.nsg13_lv_nmos[delvto]" in probes
     assert "print @n.xmacro.xanalog.xarray.xring16.xps3.nsg13_lv_pmos[delvto]" in probes
 
