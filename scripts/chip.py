@@ -30,6 +30,7 @@ class Condition:
     temp: float
 
 
+# the repeat comes last and is run only where the draw check is wanted
 CONDITIONS = [
     Condition("nominal", 1.20, 27),
     Condition("1v08_0c", 1.08, 0),
@@ -38,6 +39,8 @@ CONDITIONS = [
     Condition("1v32_70c", 1.32, 70),
     Condition("repeat", 1.20, 27),
 ]
+MEASURED = CONDITIONS[:-1]
+REPEAT = CONDITIONS[-1].name
 
 
 @dataclass(frozen=True)
@@ -54,18 +57,29 @@ class Timing:
 
 
 # ring_en rises at enable, the rings are timed from enable + settle for window seconds
-# after ring_en a low-range ring runs 3% fast in its first period and 0.3% fast in its fourth, and a
-# 200 ns window holds three rising edges of a ring down to 15 MHz. with every ring running, a ring's
-# frequency still wanders by about 0.2% from one window to the next through the shared bias lines
+# the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp
+# by about 3 mV, which recover in about 70 ns through the decoupling, so the rings of chip 1 read 1.3%
+# fast on average from 100 ns to 200 ns after ring_en and 0.1% fast from 200 ns to 400 ns, against
+# 600 ns to 800 ns. with every ring running, a ring's frequency also wanders by 0.2% to 0.9% from one 100 ns
+# window to the next through the shared bias lines
 TIMING = {
-    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=1e-9),
+    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.4e-9),
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
 # with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small. the step limits above and a trace of damping ran
-# every chip tried, and xmu=0.45 instead of 0.49 read every ring 0.2% fast
-OPTIONS = {"low": "xmu=0.49", "high": "xmu=0.49"}
+# stopped some chips with timestep too small, so the rule keeps a trace of damping. the damping reads
+# the rings fast in proportion to the step and the plain rule reads them slow, so in the low range,
+# whose step is cap-bound, xmu=0.495 came within 0.06% of a reltol=1e-4 run where 0.49 and 0.5 were
+# 0.1% fast and 0.16% slow at 0.5 ns
+OPTIONS = {"low": "xmu=0.495", "high": "xmu=0.49"}
+
+
+# each counter clock gets this much more load at the top level in the low range. the clock buffers
+# then switch in a few ns instead of 0.2 ns. their sharp edges, 34 every ring period from 17 rings out
+# of step, took most of the timepoints and nearly every rejected one, while the rings move by 0.01%
+# at most with the load (reltol=1e-4 runs of chip 1). a high-range period is too short for it
+CLOCK_LOAD = {"low": 1e-12, "high": 0}
 
 
 class ChipError(Exception):
@@ -153,6 +167,12 @@ def deck(header, netlist, conditions, timing, high, options=""):
         "xmacro vdda vddd 0 bias_en_d ring_en_d range_hi_d",
         "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
         "",
+    ]
+    load = CLOCK_LOAD["high" if high else "low"]
+    if load:
+        lines += ["* counter clock loads, plain capacitors that draw no mismatch"]
+        lines += [f"cload{ring} ck{ring} 0 {load:g}" for ring in range(RINGS)] + [""]
+    lines += [
         ".save " + " ".join(f"v({PROBE.format(ring=ring)})" for ring in range(RINGS)),
         "",
     ]
@@ -253,8 +273,8 @@ def checked_log(folder, code, name="run.log"):
     return log_text
 
 
-def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False):
-    conditions = CONDITIONS
+def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False, repeat=False):
+    conditions = CONDITIONS if repeat else MEASURED
     if options is None:
         options = OPTIONS["high" if high else "low"]
     text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options)
@@ -269,7 +289,11 @@ def simulate(seed, folder, timing, high, header=None, netlist=None, options=None
         rows.append((condition, statistics[index], f))
         if not keep:
             path.unlink()
-    return rows, cpu, draw_error(rows[0][2], rows[-1][2])
+    return rows, cpu, draw_error(rows[0][2], rows[-1][2]) if repeat else None
+
+
+def measured_cpu(rows):
+    return sum(statistics["cpu_s"] for condition, statistics, _ in rows if condition.name != REPEAT)
 
 
 # table
@@ -289,9 +313,9 @@ def table_lines(seed, rows):
 def main(argv=None):
     top = argparse.ArgumentParser(
         prog="chip.py",
-        description="One mismatch chip of the macro's analog part at nominal, at the four supply and "
-                    "temperature extremes and at nominal again, in one ngspice process. Prints one "
-                    "row of ring frequencies (MHz) a condition, then the draw check.")
+        description="One mismatch chip of the macro's analog part at nominal and at the four supply and "
+                    "temperature extremes, in one ngspice process, with --repeat at nominal again as the "
+                    "draw check. Prints one row of ring frequencies (MHz) a condition.")
     top.add_argument("seed", type=int, help="chip number, 0 for the nominal chip")
     top.add_argument("--range", choices=sorted(TIMING), default="low")
     top.add_argument("--folder", type=Path, help="run folder (default build/mc/RANGE/chipSEED)")
@@ -301,7 +325,8 @@ def main(argv=None):
     top.add_argument("--header", type=Path, help="file of model lines to include instead of the kit's")
     top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
     top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
-                                       "(default xmu=0.49)")
+                                       "(default xmu=0.495 in the low range, xmu=0.49 in the high range)")
+    top.add_argument("--repeat", action="store_true", help="run nominal again and check that the draw was kept")
     top.add_argument("--keep", action="store_true", help="keep the waveform files")
     args = top.parse_args(argv)
 
@@ -315,15 +340,19 @@ def main(argv=None):
 
     try:
         rows, cpu, drift = simulate(args.seed, folder, timing, args.range == "high", header, netlist,
-                                    args.options, args.keep)
+                                    args.options, args.keep, args.repeat)
     except ChipError as error:
         print(f"chip.py: chip {args.seed}: {error}", file=sys.stderr)
         return 1
 
     print(" ".join(COLUMNS))
     print("\n".join(table_lines(args.seed, rows)))
+    summary = f"chip {args.seed}: {measured_cpu(rows):.1f} CPU s over {len(MEASURED)} conditions, {cpu:.1f} s in all"
+    if drift is None:
+        print(summary)
+        return 0
     verdict = "kept" if drift <= DRAW_TOLERANCE else "FAILED"
-    print(f"chip {args.seed}: {cpu:.1f} CPU s, repeat within {drift:.2e} of the first run, draw {verdict}")
+    print(f"{summary}, repeat within {drift:.2e} of the first run, draw {verdict}")
     return 0 if drift <= DRAW_TOLERANCE else 1
 
 

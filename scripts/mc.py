@@ -52,9 +52,10 @@ def read_table(path):
 
     if not table:
         raise TableError(f"{path}: no chip rows")
+    # the repeat is optional, because only make mc runs it
     chips = sorted({seed for seed, _ in table})
     for seed in chips:
-        missing = [name for name in NAMES if (seed, name) not in table]
+        missing = [name for name in NAMES if name != chip.REPEAT and (seed, name) not in table]
         if missing:
             raise TableError(f"{path}: chip {seed} has no row for {', '.join(missing)}")
     return chips, table
@@ -124,10 +125,15 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_chips(seeds, folder, timing, high, jobs):
+def verdict(drift):
+    return "kept" if drift <= chip.DRAW_TOLERANCE else "FAILED"
+
+
+def run_chips(seeds, folder, timing, high, jobs, repeat=True):
     results, failures = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(chip.simulate, seed, folder / f"chip{seed}", timing, high): seed for seed in seeds}
+        futures = {pool.submit(chip.simulate, seed, folder / f"chip{seed}", timing, high, repeat=repeat): seed
+                   for seed in seeds}
         for done, future in enumerate(as_completed(futures), start=1):
             seed = futures[future]
             try:
@@ -136,9 +142,11 @@ def run_chips(seeds, folder, timing, high, jobs):
                 failures[seed] = str(error)
                 print(f"[{done}/{len(seeds)}] chip {seed}: FAILED, {error}", flush=True)
                 continue
-            _, cpu, drift = results[seed]
-            verdict = "kept" if drift <= chip.DRAW_TOLERANCE else "FAILED"
-            print(f"[{done}/{len(seeds)}] chip {seed}: {cpu:.1f} CPU s, draw check {verdict}", flush=True)
+            rows, cpu, drift = results[seed]
+            line = f"[{done}/{len(seeds)}] chip {seed}: {chip.measured_cpu(rows):.1f} CPU s over {len(chip.MEASURED)} conditions"
+            if drift is not None:
+                line += f", {cpu:.1f} s with the repeat, draw check {verdict(drift)}"
+            print(line, flush=True)
     return results, failures
 
 
@@ -147,7 +155,7 @@ def main(argv=None):
         prog="mc.py",
         description="Mismatch chips of the macro's analog part, one ngspice process a chip and one chip a "
                     "core, each at nominal, at the four supply and temperature extremes and at nominal "
-                    "again. Writes the frequency table and prints the summary.")
+                    "again as the draw check. Writes the frequency table and prints the summary.")
     top.add_argument("--seeds", type=int, default=40, help="number of chips (default 40)")
     top.add_argument("--first", type=int, default=1, help="first seed, 0 being the nominal chip (default 1)")
     top.add_argument("--range", choices=sorted(chip.TIMING), default="low")
@@ -181,16 +189,15 @@ def main(argv=None):
     write_table(table_path, lines)
 
     print()
-    print("timepoints and CPU s of each condition")
+    print(f"timepoints and CPU s of each condition, cpu_s over the {len(chip.MEASURED)} conditions without the repeat")
     print("chip  cpu_s  " + "  ".join(f"{name:>12}" for name in NAMES) + "  draw check (repeat against first run)")
     for seed in seeds:
         if seed in failures:
             print(f"{seed:>4}  FAILED  {failures[seed]}")
             continue
-        rows, cpu, drift = results[seed]
-        verdict = "kept" if drift <= chip.DRAW_TOLERANCE else "FAILED"
+        rows, _, drift = results[seed]
         per_condition = "  ".join(f"{statistics['timepoints']:6.0f} {statistics['cpu_s']:5.1f}" for _, statistics, _ in rows)
-        print(f"{seed:>4}  {cpu:5.1f}  {per_condition}  {verdict}, {drift:.1e}")
+        print(f"{seed:>4}  {chip.measured_cpu(rows):5.1f}  {per_condition}  {verdict(drift)}, {drift:.1e}")
 
     redrawn = [seed for seed in seeds if seed in results and results[seed][2] > chip.DRAW_TOLERANCE]
     if results:

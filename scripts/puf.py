@@ -248,8 +248,11 @@ def load_table(path):
     chips, table = mc.read_table(path)
     if len(chips) < 2:
         raise PufError(f"{path}: {len(chips)} chip, the figures need at least two")
+    # make mc's tables carry the repeat, the puf bench's own chips run without it
     redrawn = []
     for seed in chips:
+        if (seed, "repeat") not in table:
+            continue
         try:
             drift = chip.draw_error(table[seed, ENROLMENT], table[seed, "repeat"])
         except chip.ChipError as error:
@@ -263,7 +266,7 @@ def load_table(path):
 
 def simulate(seeds, folder, range_name, jobs):
     print(f"simulating {len(seeds)} chips from seed {seeds[0]}, {range_name} range, {jobs} at once, in {folder}", flush=True)
-    results, failures = mc.run_chips(seeds, folder, chip.TIMING[range_name], range_name == "high", jobs)
+    results, failures = mc.run_chips(seeds, folder, chip.TIMING[range_name], range_name == "high", jobs, repeat=False)
     if failures:
         raise PufError(f"{len(failures)} chips failed to simulate: {', '.join(str(seed) for seed in sorted(failures))}")
     path = folder / "freq.txt"

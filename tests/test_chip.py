@@ -13,6 +13,7 @@ from chip import ChipError  # noqa: E402
 DT = 0.05e-9
 TIMING = chip.Timing(enable=5e-9, settle=100e-9, window=300e-9)
 BASE = [20e6 * (1 + 0.01 * ring) for ring in range(chip.RINGS)]
+NAMES = [condition.name for condition in chip.CONDITIONS]
 
 
 # synthetic chip output
@@ -168,3 +169,49 @@ def test_deck_runs_every_condition_from_outside_header():
     assert "alter vrange dc = 0" in text
     high = chip.deck([], [], chip.CONDITIONS[:1], TIMING, True)
     assert "alter vrange dc = 1.2" in high
+
+
+def test_deck_loads_every_counter_clock_with_a_plain_capacitor_in_the_low_range():
+    text = chip.deck([], [], chip.MEASURED, TIMING, False)
+    loads = [line.split() for line in text.splitlines() if line.startswith("cload")]
+    assert [fields[1:3] for fields in loads] == [[f"ck{ring}", "0"] for ring in range(chip.RINGS)]
+    assert {float(fields[3]) for fields in loads} == {1e-12}
+    assert [line.split()[0] for line in text.splitlines() if line.lower().startswith("x")] == ["xmacro"]
+    assert "cload" not in chip.deck([], [], chip.MEASURED, TIMING, True)
+
+
+# conditions run
+
+def fake_ngspice(frequencies):
+    def run(folder, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        names = [line[2:] for line in text.splitlines() if line.startswith("* ") and line[2:] in NAMES]
+        log = ""
+        for index, name in enumerate(names):
+            condition = chip.CONDITIONS[NAMES.index(name)]
+            write_condition(folder / f"condition{index}.txt", frequencies[name], condition.vdd)
+            log += f"condition {index} {name} done\n" + rusage(1000 * (index + 1), 10, 5000 * (index + 1))
+        (folder / "run.log").write_text(log)
+        return 0, 8.0 * len(names) + 2, [8.0 * (index + 1) for index in range(len(names))]
+    return run
+
+
+def test_simulate_runs_the_repeat_only_when_asked(tmp_path, monkeypatch, kit):
+    frequencies = {name: BASE for name in NAMES}
+    monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
+    rows, _, drift = chip.simulate(1, tmp_path / "five", TIMING, False)
+    assert [condition.name for condition, _, _ in rows] == NAMES[:-1]
+    assert drift is None
+    assert chip.measured_cpu(rows) == 40.0
+    rows, _, drift = chip.simulate(1, tmp_path / "six", TIMING, False, repeat=True)
+    assert [condition.name for condition, _, _ in rows] == NAMES
+    assert drift == pytest.approx(0, abs=1e-6)
+    assert chip.measured_cpu(rows) == 40.0
+
+
+def test_simulate_reports_a_new_draw(tmp_path, monkeypatch, kit):
+    frequencies = {name: BASE for name in NAMES}
+    frequencies["repeat"] = [f * 1.01 for f in BASE]
+    monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
+    _, _, drift = chip.simulate(1, tmp_path, TIMING, False, repeat=True)
+    assert drift == pytest.approx(1e-2, rel=0.05)

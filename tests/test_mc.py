@@ -15,15 +15,17 @@ RINGS = chip.RINGS
 STATISTICS = {"timepoints": 1000, "rejected": 100, "iterations": 5000, "cpu_s": 15.0}
 
 
-def chip_rows(nominal, shifts=(0.01, -0.02, 0.03, -0.04), repeat=None):
+def chip_rows(nominal, shifts=(0.01, -0.02, 0.03, -0.04), repeat=None, with_repeat=True):
     nominal = np.asarray(nominal, dtype=float)
     values = [nominal] + [nominal * (1 + value) for value in shifts] + [nominal if repeat is None else repeat]
-    return [(condition, STATISTICS, list(f)) for condition, f in zip(chip.CONDITIONS, values)]
+    conditions = chip.CONDITIONS if with_repeat else chip.MEASURED
+    return [(condition, STATISTICS, list(f)) for condition, f in zip(conditions, values)]
 
 
-def table_file(tmp_path, chips):
+def table_file(tmp_path, chips, with_repeat=True):
     path = tmp_path / "freq.txt"
-    mc.write_table(path, [line for seed, nominal in chips.items() for line in chip.table_lines(seed, chip_rows(nominal))])
+    mc.write_table(path, [line for seed, nominal in chips.items()
+                          for line in chip.table_lines(seed, chip_rows(nominal, with_repeat=with_repeat))])
     return path
 
 
@@ -114,6 +116,16 @@ def test_garbled_table_fails(tmp_path, damage):
         mc.read_table(path)
 
 
+def test_table_without_the_repeat_is_read_but_not_without_an_extreme(tmp_path):
+    path = table_file(tmp_path, {1: np.full(RINGS, 20e6), 2: np.full(RINGS, 21e6)}, with_repeat=False)
+    seeds, table = mc.read_table(path)
+    assert seeds == [1, 2] and (1, "repeat") not in table
+    assert table[2, "1v08_0c"] == pytest.approx(np.full(RINGS, 21e6 * 1.01), rel=1e-9)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if " 1v32_0c " not in line or not line.startswith("2 ")) + "\n")
+    with pytest.raises(TableError, match="chip 2 has no row for 1v32_0c"):
+        mc.read_table(path)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(TableError, match="cannot read"):
         mc.read_table(tmp_path / "freq.txt")
@@ -122,7 +134,8 @@ def test_missing_table_fails(tmp_path):
 # exit status
 
 def fake_simulate(broken=(), redrawn=()):
-    def simulate(seed, folder, timing, high):
+    def simulate(seed, folder, timing, high, repeat=False):
+        assert repeat
         if seed in broken:
             raise chip.ChipError("timestep too small")
         nominal = 20e6 * (1 + 0.03 * np.sin(seed + np.arange(RINGS)))
@@ -138,6 +151,8 @@ def test_exit_status(tmp_path, monkeypatch, capsys, broken, redrawn, status):
     assert mc.main(["--seeds", "3", "--jobs", "1", "--folder", str(tmp_path)]) == status
     output = capsys.readouterr().out
     assert "within chip" in output and "table:" in output
+    # five conditions of 15 CPU s each, the repeat's own 15 s apart
+    assert "75.0 CPU s over 5 conditions, 90.0 s with the repeat" in output
     seeds, _ = mc.read_table(tmp_path / "freq.txt")
     assert seeds == [seed for seed in (1, 2, 3) if seed not in broken]
 

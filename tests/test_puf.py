@@ -16,12 +16,13 @@ RINGS = chip.RINGS
 STATISTICS = {"timepoints": 1000, "rejected": 100, "iterations": 5000, "cpu_s": 15.0}
 
 
-def table_file(path, chips, repeat_shift=0.0):
+def table_file(path, chips, repeat_shift=0.0, with_repeat=True):
     lines = []
     for seed, nominal in chips.items():
         nominal = np.asarray(nominal, dtype=float)
         values = [nominal] * (len(chip.CONDITIONS) - 1) + [nominal * (1 + repeat_shift)]
-        lines += chip.table_lines(seed, [(condition, STATISTICS, list(f)) for condition, f in zip(chip.CONDITIONS, values)])
+        conditions = chip.CONDITIONS if with_repeat else chip.MEASURED
+        lines += chip.table_lines(seed, [(condition, STATISTICS, list(f)) for condition, f in zip(conditions, values)])
     mc.write_table(path, lines)
     return path
 
@@ -131,6 +132,31 @@ def test_table_needs_two_chips_and_a_kept_draw(tmp_path):
         puf.load_table(table_file(tmp_path / "redrawn.txt", {1: np.full(RINGS, 13e6), 2: np.full(RINGS, 14e6)}, 1e-3))
     chips, _ = puf.load_table(table_file(tmp_path / "kept.txt", {1: np.full(RINGS, 13e6), 2: np.full(RINGS, 14e6)}))
     assert chips == [1, 2]
+
+
+def test_table_of_five_conditions_loads_and_a_repeat_is_still_checked(tmp_path):
+    chips = {1: np.full(RINGS, 13e6), 2: np.full(RINGS, 14e6)}
+    seeds, table = puf.load_table(table_file(tmp_path / "five.txt", chips, with_repeat=False))
+    assert seeds == [1, 2] and (1, "repeat") not in table
+    path = table_file(tmp_path / "mixed.txt", chips, 1e-3)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("1 repeat ")) + "\n")
+    with pytest.raises(PufError, match="on chips 2 "):
+        puf.load_table(path)
+
+
+def test_simulate_runs_five_conditions_a_chip(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(seed, folder, timing, high, repeat=False):
+        calls.append(repeat)
+        nominal = np.full(RINGS, 13e6 + seed * 1e5)
+        return [(condition, STATISTICS, list(nominal)) for condition in chip.MEASURED], 80.0, None
+
+    monkeypatch.setattr(chip, "simulate", simulate)
+    path = puf.simulate([1, 2], tmp_path, "low", 1)
+    assert calls == [False, False]
+    seeds, table = puf.load_table(path)
+    assert seeds == [1, 2] and sorted(name for seed, name in table if seed == 1) == sorted(mc.NAMES[:-1])
 
 
 @pytest.mark.parametrize("text", [
