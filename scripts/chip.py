@@ -58,20 +58,20 @@ class Timing:
 
 # ring_en rises at enable, the rings are timed from enable + settle for window seconds
 # the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp
-# by about 3 mV, which recover in about 70 ns through the decoupling, so the rings of chip 1 read 1.3%
-# fast on average from 100 ns to 200 ns after ring_en and 0.1% fast from 200 ns to 400 ns, against
-# 600 ns to 800 ns. with every ring running, a ring's frequency also wanders by 0.2% to 0.9% from one 100 ns
-# window to the next through the shared bias lines
+# by about 3 mV, which recover in about 70 ns through the decoupling, so the rings of chip 1 read 1.2%
+# fast on average from 100 ns to 200 ns after ring_en and 0.08% fast from 200 ns to 400 ns, against
+# 400 ns to 800 ns. with every ring running, a ring's frequency also wanders by 0.2% to 0.9% from one
+# 100 ns window to the next through the shared bias lines
 TIMING = {
     "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.4e-9),
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
 # with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small, so the rule keeps a trace of damping. the damping reads
-# the rings fast in proportion to the step and the plain rule reads them slow, so in the low range,
-# whose step is cap-bound, xmu=0.495 came within 0.06% of a reltol=1e-4 run where 0.49 and 0.5 were
-# 0.1% fast and 0.16% slow at 0.5 ns
+# stopped some chips with timestep too small, so the rule keeps a trace of damping. in the low range,
+# where the step limit sets nearly every step, the damping reads the rings fast in proportion to the
+# step (0.1% at 0.5 ns with xmu=0.49) and the plain rule reads them slow (0.16% at 0.5 ns). half the
+# damping at 0.4 ns came within 0.15% of a reltol=1e-4 run at 0.1 ns on every ring of chips 1 and 2
 OPTIONS = {"low": "xmu=0.495", "high": "xmu=0.49"}
 
 
