@@ -285,7 +285,11 @@ def simulate(seed, folder, timing, high, header=None, netlist=None, options=None
     rows = []
     for index, condition in enumerate(conditions):
         path = folder / f"condition{index}.txt"
-        f = ring_frequencies(path, condition.vdd, timing)
+        try:
+            f = ring_frequencies(path, condition.vdd, timing)
+        except ChipError as error:
+            spent = sum(entry["cpu_s"] for entry in statistics[:len(MEASURED)])
+            raise ChipError(f"{error} ({spent:.1f} CPU s over the {min(len(conditions), len(MEASURED))} conditions)")
         rows.append((condition, statistics[index], f))
         if not keep:
             path.unlink()

@@ -215,3 +215,11 @@ def test_simulate_reports_a_new_draw(tmp_path, monkeypatch, kit):
     monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
     _, _, drift = chip.simulate(1, tmp_path, TIMING, False, repeat=True)
     assert drift == pytest.approx(1e-2, rel=0.05)
+
+
+def test_simulate_names_the_dead_ring_and_the_time_spent(tmp_path, monkeypatch, kit):
+    frequencies = {name: BASE for name in NAMES}
+    frequencies["1v08_0c"] = BASE[:5] + [2e6] + BASE[6:]
+    monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
+    with pytest.raises(ChipError, match=r"condition1.txt, ring 5: .*\(40.0 CPU s over the 5 conditions\)"):
+        chip.simulate(1, tmp_path, TIMING, False, repeat=True)
