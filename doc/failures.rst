@@ -238,14 +238,41 @@ The 1.2 fF column stands for the wiring of the drawn slice. Writing the drawn ju
 the starving nodes into the schematic (about a third of the kit's default) did not help: the
 0.13u and 0.3u slices still settled at mid-rail.
 
-Fix: the six switching devices of the ring are 0.4u long, and their gates are the ring nodes'
-only load besides the wiring. The schematic slice oscillates at every corner, and the drawn slice
-without its MIM plates carries 1.39 fF (n1), 1.15 fF (n2) and 0.78 fF (n3) of wiring. With the
-reference unchanged at 165 nA the extracted middle ring ran at 20.7 MHz low and 222.4 MHz high
-(current and ratio benches, typical), above the 180 MHz to 220 MHz of the high range, so the
-reference resistor was raised from twelve 121u to twelve 147u segments (138 nA). The extracted
-middle ring then runs at 19.75 MHz and 214.4 MHz from 12.93 uA (current and ratio benches,
-typical), and the settle bench reads 1.53 us at the slow corner at 145 nA.
+A first fix made the six switching devices of the ring 0.4u long, so that their gates loaded
+the ring nodes. The schematic slice then oscillated at every corner, and the drawn slice without
+its MIM plates carried 1.39 fF (n1), 1.15 fF (n2) and 0.78 fF (n3) of wiring. With a 138 nA
+reference the extracted middle ring ran at 19.75 MHz and 214.4 MHz from 12.93 uA (current and
+ratio benches, typical). That slice failed on mismatch chips, as the next entry tells.
+
+Fast mode of a light ring
+-------------------------
+
+With the 0.4u switches, rings 4 and 9 of mismatch chip 1 (chip bench, schematic, 1.2 V and
+27 C) ran at 48.5 MHz and 45.4 MHz against 27 MHz to 34 MHz for their neighbours. Ring 4's n1
+swung only from 0.06 V to 0.94 V, the buffer's middle node from 0.67 V to 1.21 V, and ro and its
+clock never toggled, in the chip bench, in a reltol=1e-4 run at 0.1 ns and in a run without the
+clock buffers alike. `make mc SEEDS=40 RANGE=low` failed 32 of 40 chips this way, 13 at nominal
+and 19 at 1.08 V and 0 C, and the nominal array started from both enables low had no ring edge at
+all. Each switch next to a ring node connects that node to its starving node, which was charged
+to the far rail while the switch was off, so a light ring node jumps by a large share of the
+swing at every edge and the ring can run in a fast mode of partial swing. Longer switches load
+the node with more gate and delay this, but 0.5u and 0.6u switches still failed chip 1 (ring 9
+at 1.08 V and 0 C), and 0.8u ones ran every ring but put the extracted ring at 16 MHz from
+165 nA and the high range at 164 MHz from about 200 nA.
+
+Fix: every stage has its starving device next to the ring node and its switch next to the rail.
+A starving node then sits between the switch and the starving device, and the starving device
+limits the current that it passes to the ring node. The enable NAND lost its PMOS for en, because
+the n1 clamp holds n1 at vdda while en is low. Hand runs of one slice with the reference and the
+mirror (schematic, 138 nA, 0.15u switches, decks not committed) ran at full swing at every corner
+with no node load (36.7 MHz typical, 27.2 MHz slow, 43.6 MHz fast), and mismatch chips 1 to 4
+ran every ring at every condition (chip bench, schematic). The switches are 0.3u wide, which
+loads the ring nodes a little more and put the extracted ring at 20.3 MHz from a 125 nA
+reference (twelve 163u rppd segments). In this order the frequency ratio fell to 6.9 at the
+typical corner with the bank ratio of 12, so the bank gives 20 units in the high range. The
+extracted middle ring runs at 20.33 MHz and 204.6 MHz (current and ratio benches, typical, every
+ring's ratio 10.05 to 10.07) from 11.97 uA, and the settle bench reads 1.67 us at the slow
+corner.
 
 High range read slow by the integration
 ---------------------------------------
