@@ -269,7 +269,7 @@ with no node load (36.7 MHz typical, 27.2 MHz slow, 43.6 MHz fast), and mismatch
 ran every ring at every condition (chip bench, schematic). The switches are 0.3u wide, which
 loads the ring nodes a little more and put the extracted ring at 20.3 MHz from a 125 nA
 reference (twelve 163u rppd segments). In this order the frequency ratio fell to 6.9 at the
-typical corner with the bank ratio of 12, so the bank gives 20 units in the high range. The
+typical corner with the bank ratio of 12, so the bank ratio is 20. The
 extracted middle ring runs at 20.33 MHz and 204.6 MHz (current and ratio benches, typical, every
 ring's ratio 10.05 to 10.07) from 11.97 uA, and the settle bench reads 1.67 us at the slow
 corner.
