@@ -105,10 +105,14 @@ vto window_to 0 {t_to}
 
 * integration
 * trtol back at its default of 7, which ngspice lowers to 1 for any circuit with xspice devices.
-* that takes about 40% off a high-range run. trapezoidal integration took another 30% but once
+* that took about 40% off a high-range run at the 0.5 ns cap. trapezoidal integration once
 * rejected a step after the logic had run past it (time reversal in the icarus shim), which
-* voids the run
+* voids the run, so gear is used.
+* the high range is capped at 0.05 ns, where gear reads a high-range ring within 0.2% of its
+* 0.0125 ns figure. with a 0.5 ns cap its long steps ran into the clock buffers' edges and almost
+* a third of them were rejected. the low range reads within 0.2% of its 0.125 ns figure at 0.5 ns
 .option method=gear
+.param step_cap={range > 0.5 ? 0.05n : 0.5n}
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 + v(resp0) v(resp1) v(resp2) v(resp3) v(resp4) v(resp5) v(resp6) v(resp7) v(resp8) v(resp9) v(resp10) v(resp11)
@@ -116,9 +120,9 @@ vto window_to 0 {t_to}
 + v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(ck8) v(ck9) v(ck10) v(ck11) v(ck12) v(ck13) v(ck14) v(ck15) v(ck16)
 + v(window_from) v(window_to)
 
-* the record starts just ahead of the window. the 0.5 ns cap also holds in the idle phases,
-* because a transient has one cap and the running rings need it.
-.tran 0.2n {t_stop} {t_from - 20n} 0.5n
+* the record starts just ahead of the window. the cap also holds in the idle phases, because a
+* transient has one cap and the running rings need it.
+.tran {step_cap/2} {t_stop} {t_from - 20n} {step_cap}
 
 .control
 set xtrtol=7

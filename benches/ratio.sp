@@ -29,10 +29,10 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
 * integration
-* at 0.5 ns steps a lone high-range ring ran 1.2% slow with trapezoidal integration and 3% slow with
-* gear, against a run at 0.02 ns. the high range is therefore run at 0.1 ns steps (0.07% slow), and
-* the low range, within 0.05% at 0.5 ns, keeps that limit
-.option method=trap xmu=0.49
+* gear, as in the macro bench. the high range runs at 0.05 ns steps, where a ring reads within 0.2%
+* of its 0.0125 ns figure (0.5% slow at 0.1 ns), and the low range at 0.5 ns, within 0.2% of its
+* 0.125 ns figure
+.option method=gear
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control
@@ -50,7 +50,7 @@ wrdata ratio_low.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13
 * high range
 alterparam hi=1
 reset
-tran 0.05n 0.6u 0 0.1n
+tran 0.025n 0.6u 0 0.05n
 rusage all
 foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let ro$ring = v(xmacro.ro$ring)

@@ -25,8 +25,10 @@ ENABLE = 100e-9
 # block runs start with both enables low, as an evaluation does, and end with the window. each ring's
 # settled frequency is its mean over the last part, and the settling is the rings' mean frequency
 # against time over that, in bins
-BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9},
-         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.1e-9}}
+# the high range runs gear at 0.05 ns, as the macro bench does, because gear at 0.1 ns read a ring
+# 0.5% slow against its 0.025 ns figure
+BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9, "method": "trap xmu=0.49"},
+         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.05e-9, "method": "gear"}}
 BIN = 100e-9
 PROBE = "xmacro.ro{ring}"
 
@@ -63,7 +65,7 @@ def block_deck(header, netlist, range_name):
         "xmacro vdda vddd 0 enable enable range_hi_d",
         "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
         "",
-        ".option method=trap xmu=0.49",
+        f".option method={block['method']}",
         ".save i(vdda) i(vddd) " + " ".join(f"v({PROBE.format(ring=ring)})" for ring in range(RINGS)),
         "",
         ".control",

@@ -122,3 +122,25 @@ def test_macro_deck_sets_range_and_cycles(tmp_path):
     assert f".include {netlist}" in low
     assert not any(line.startswith(".include spice/") for line in low)
     assert not any("$ROOT" in line for line in low)
+
+
+def test_block_deck_method_and_step_cap_per_range(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    low = model_bench.block_deck(header, netlist, "low").splitlines()
+    high = model_bench.block_deck(header, netlist, "high").splitlines()
+    assert ".option method=trap xmu=0.49" in low
+    assert ".option method=gear" in high
+    assert not any(line.startswith(".option method=trap") for line in high)
+    low_tran = [line.split() for line in low if line.startswith("tran ")]
+    high_tran = [line.split() for line in high if line.startswith("tran ")]
+    assert len(low_tran) == 1 and len(high_tran) == 1
+    assert float(low_tran[0][4]) == pytest.approx(0.5e-9)
+    assert float(high_tran[0][4]) == pytest.approx(0.05e-9)
+    assert float(high_tran[0][2]) == pytest.approx(model_bench.ENABLE + 3.1e-6)
+
+
+def test_macro_deck_caps_the_high_range_step(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = model_bench.macro_deck(header, netlist, "high")
+    assert ".option method=gear" in text.splitlines()
+    assert "{step_cap}" in next(line for line in text.splitlines() if line.startswith(".tran "))
