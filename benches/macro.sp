@@ -108,9 +108,10 @@ vto window_to 0 {t_to}
 * that took about 40% off a high-range run at the 0.5 ns cap. trapezoidal integration once
 * rejected a step after the logic had run past it (time reversal in the icarus shim), which
 * voids the run, so gear is used.
-* the high range is capped at 0.05 ns, where gear reads a high-range ring within 0.2% of its
-* 0.0125 ns figure. with a 0.5 ns cap its long steps ran into the clock buffers' edges and almost
-* a third of them were rejected. the low range reads within 0.2% of its 0.125 ns figure at 0.5 ns
+* the high range is capped at 0.05 ns. there gear read a high-range ring 0.24% slow against its
+* 0.0125 ns figure, and 0.50% slow at 0.1 ns against 0.025 ns. with a 0.5 ns cap its long steps ran
+* into the clock buffers' edges and almost a third of them were rejected. the low range reads
+* within 0.2% of its 0.125 ns figure at 0.5 ns
 .option method=gear
 .param step_cap={range > 0.5 ? 0.05n : 0.5n}
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
