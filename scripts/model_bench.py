@@ -25,8 +25,9 @@ ENABLE = 100e-9
 # block runs start with both enables low, as an evaluation does, and end with the window. each ring's
 # settled frequency is its mean over the last part, and the settling is the rings' mean frequency
 # against time over that, in bins
-# the high range runs gear at 0.05 ns, as the macro bench does, because gear at 0.1 ns read a ring
-# 0.5% slow against its 0.025 ns figure
+# the high range runs gear at 0.05 ns, as the macro bench does, so that both read a ring equally
+# slow (0.24% against a 0.0125 ns run). trapezoidal integration at 0.1 ns read it 0.37% fast
+# against 0.025 ns
 BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9, "method": "trap xmu=0.49"},
          "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.05e-9, "method": "gear"}}
 BIN = 100e-9
@@ -55,11 +56,11 @@ def block_deck(header, netlist, range_name):
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vddd}",
         "",
-        "* both enables rise together through 1 kohm, as the settle step raises them",
+        "* both enables and range_hi rise together through 1 kohm, as the settle step raises them",
         f"venable enable_src 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vddd}})",
         "renable enable_src enable 1k",
         "cenable enable 0 20f",
-        f"vrange range_src 0 {{{high}*vddd}}",
+        f"vrange range_src 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{{high}*vddd}})",
         "rrange range_src range_hi_d 1k",
         "crange range_hi_d 0 20f",
         "xmacro vdda vddd 0 enable enable range_hi_d",

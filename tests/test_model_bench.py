@@ -144,3 +144,13 @@ def test_macro_deck_caps_the_high_range_step(tmp_path):
     text = model_bench.macro_deck(header, netlist, "high")
     assert ".option method=gear" in text.splitlines()
     assert "{step_cap}" in next(line for line in text.splitlines() if line.startswith(".tran "))
+
+
+def test_block_deck_raises_range_with_the_enables(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    for name, level in (("low", "{0*vddd}"), ("high", "{1*vddd}")):
+        lines = model_bench.block_deck(header, netlist, name).splitlines()
+        enable = next(line for line in lines if line.startswith("venable "))
+        range_source = next(line for line in lines if line.startswith("vrange "))
+        assert enable.split("pwl(")[1].split()[:4] == range_source.split("pwl(")[1].split()[:4]
+        assert range_source.endswith(f"{level})")
