@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,18 +12,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chip  # noqa: E402
 import mc  # noqa: E402
-import model_bench  # noqa: E402
-from measure import RINGS  # noqa: E402
+import model_runs  # noqa: E402
+from model_runs import BITS, FULL, ModelError, compile_bench, run_model  # noqa: E402
 
-BITS = RINGS - 1
-FULL = 4095
 ENROLMENT = "nominal"
 EVALUATED = [ENROLMENT] + mc.EXTREMES
-CYCLES = {"low": 256, "high": 32}
-SOURCES = [chip.ROOT / "rtl" / f"{name}.sv" for name in ["rp_seq", "rp_counter", "rp_compare", "rp_readout", "rp_logic"]]
-SOURCES += [chip.ROOT / "model" / "rp_analog_model.sv", chip.ROOT / "model" / "tb_puf.sv"]
-# one evaluation takes well under a second, so this only stops a hung simulator
-TIMEOUT = 120
+CYCLES = model_runs.EVALUATION_CYCLES
 
 
 class PufError(Exception):
@@ -88,10 +80,6 @@ def unstable(enrolment, extremes):
     return count, count / (BITS * len(enrolment))
 
 
-def response_of(counts):
-    return sum(1 << bit for bit in range(BITS) if counts[bit] > counts[bit + 1])
-
-
 # model parameters
 
 TIMING_KEYS = ["delay_low", "delay_high", "jitter_low", "jitter_high", "settle_low", "settle_high"]
@@ -145,80 +133,13 @@ def parameter_text(analog, range_name, frequencies, seed):
 
 # bench
 
-LINES = {
-    "counts": re.compile(rf"^counts((?: \d+){{{RINGS}}})$"),
-    "resp": re.compile(r"^resp ([0-9a-f]{4})$"),
-    "sat": re.compile(r"^sat ([01])$"),
-    "seed": re.compile(r"^seed (-?\d+)$"),
-    "end": re.compile(r"^end()$"),
-}
-FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
-
-
-def compile_bench(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "tb_puf.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "tb_puf", "-o", str(image)] + [str(path) for path in SOURCES]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PufError(f"cannot compile the bench ({error})")
-    if result.returncode != 0:
-        raise PufError(f"iverilog exit {result.returncode}\n{result.stdout}{result.stderr}".rstrip())
-    return image
-
-
-def parse_bench(text, seed):
-    found = {}
-    for line in text.splitlines():
-        if FINISH.match(line):
-            continue
-        key = line.split(" ", 1)[0]
-        match = LINES[key].match(line) if key in LINES else None
-        if not match:
-            raise PufError(f"bench line not understood: {line!r}")
-        if key in found:
-            raise PufError(f"bench line appears twice: {line!r}")
-        found[key] = match.group(1)
-    missing = [key for key in LINES if key not in found]
-    if missing:
-        raise PufError(f"bench printed no {', '.join(missing)} line")
-
-    counts = [int(value) for value in found["counts"].split()]
-    response = int(found["resp"], 16)
-    if int(found["seed"]) != seed:
-        raise PufError(f"bench ran with jitter seed {found['seed']}, not {seed}")
-    if any(value > FULL for value in counts):
-        raise PufError(f"a count above {FULL}: {counts}")
-    if response != response_of(counts):
-        raise PufError(f"resp {response:04x} disagrees with the counts, which give {response_of(counts):04x}")
-    if (found["sat"] == "1") != (FULL in counts):
-        raise PufError(f"sat {found['sat']} disagrees with the counts")
-    return response, counts
-
-
-# one evaluation of the model with the logic, from a parameter file written as stem.txt
-def run_model(image, folder, stem, parameters, range_name, cycles, seed):
-    path = folder / f"{stem}.txt"
-    path.write_text(parameters)
-    command = ["vvp", "-n", str(image), f"+analog={path}", f"+range={int(range_name == 'high')}", f"+cycles={cycles}"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, cwd=folder)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PufError(f"vvp did not finish ({error})")
-    (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or result.stderr:
-        first = (result.stdout + result.stderr).strip().splitlines()
-        raise PufError(f"vvp exit {result.returncode}, {first[0] if first else 'no output'}")
-    return parse_bench(result.stdout, seed)
-
 
 def evaluate(image, folder, analog, range_name, cycles, seed, name, frequencies):
     jitter = jitter_seed(seed, name)
     try:
         return run_model(image, folder, f"chip{seed}_{name}", parameter_text(analog, range_name, frequencies, jitter),
                          range_name, cycles, jitter)
-    except PufError as error:
+    except ModelError as error:
         raise PufError(f"chip {seed} {name}: {error}")
 
 
@@ -278,10 +199,10 @@ def simulate(seeds, folder, range_name, jobs):
 def blocks(folder, range_name):
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
-    header = Path(header) if header else model_bench.typical_header(folder)
+    header = Path(header) if header else model_runs.typical_header(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
     netlist = chip.ROOT / "spice" / "rp_array.sp"
-    analog, lines = model_bench.analog_keys(folder, header.resolve(), netlist, vdd, range_name)
+    analog, lines = model_runs.analog_keys(folder, header.resolve(), netlist, vdd, range_name)
     print("\n".join(lines), flush=True)
     path = folder / "analog.txt"
     path.write_text(analog + "\n")
@@ -387,7 +308,7 @@ def main(argv=None):
               f"{cpu / len(chips):.2f} a chip), {wall:.1f} s elapsed", flush=True)
         write_responses(folder / "responses.txt", chips, results)
         report(chips, table, results, args.range, cycles, analog_path, analog, path)
-    except (PufError, mc.TableError, model_bench.ModelError) as error:
+    except (PufError, mc.TableError, ModelError) as error:
         print(f"puf.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import count_noise  # noqa: E402
 import model_bench  # noqa: E402
+import model_runs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -19,14 +20,14 @@ def ring_record(path, frequencies, stop, delay, ramp=None, step=0.05e-9):
     t = np.arange(0, stop, step)
     columns = []
     for frequency in frequencies:
-        since = np.clip(t - model_bench.ENABLE - delay, 0, None)
+        since = np.clip(t - model_runs.ENABLE - delay, 0, None)
         if ramp is None:
             phase = frequency * since
         else:
-            rate = frequency * ramp(t - model_bench.ENABLE)
+            rate = frequency * ramp(t - model_runs.ENABLE)
             phase = np.concatenate([[0], np.cumsum(rate[1:] * np.diff(t))])
-            phase = np.where(t >= model_bench.ENABLE + delay, phase - np.interp(model_bench.ENABLE + delay, t, phase), 0)
-        level = np.where(t < model_bench.ENABLE + delay, VDD, np.where((phase % 1) < 0.5, 0, VDD))
+            phase = np.where(t >= model_runs.ENABLE + delay, phase - np.interp(model_runs.ENABLE + delay, t, phase), 0)
+        level = np.where(t < model_runs.ENABLE + delay, VDD, np.where((phase % 1) < 0.5, 0, VDD))
         columns.append(level)
     names = " ".join(f"ro{ring}" for ring in range(len(frequencies)))
     rows = "\n".join(" ".join(f"{value:.6g}" for value in row) for row in np.column_stack([t] + columns))
@@ -37,8 +38,8 @@ def test_block_figures_finals_delay_and_settling(tmp_path):
     frequencies = [13e6 + 0.05e6 * ring for ring in range(17)]
     frequencies[3] = 12.5e6
     path = tmp_path / "block_low.txt"
-    ring_record(path, frequencies, model_bench.BLOCK["low"]["stop"], 400e-9, step=0.5e-9)
-    finals, delay, points = model_bench.block_figures(path, "low", VDD)
+    ring_record(path, frequencies, model_runs.BLOCK["low"]["stop"], 400e-9, step=0.5e-9)
+    finals, delay, points = model_runs.block_figures(path, "low", VDD)
     assert np.allclose(finals, frequencies, rtol=2e-3)
     assert finals[3] < finals[2] and finals[3] < finals[4]
     assert delay == pytest.approx(400e-9, abs=1e-9)
@@ -51,8 +52,8 @@ def test_block_figures_sees_a_rising_frequency(tmp_path):
     def ramp(since):
         return np.where(since < 1e-6, 0.5 + 0.5 * np.clip(since, 0, None) / 1e-6, 1.0)
 
-    ring_record(path, [13e6] * 17, model_bench.BLOCK["low"]["stop"], 300e-9, ramp=ramp, step=0.5e-9)
-    finals, _, points = model_bench.block_figures(path, "low", VDD)
+    ring_record(path, [13e6] * 17, model_runs.BLOCK["low"]["stop"], 300e-9, ramp=ramp, step=0.5e-9)
+    finals, _, points = model_runs.block_figures(path, "low", VDD)
     assert np.allclose(finals, 13e6, rtol=2e-3)
     times = np.array([time for time, _ in points])
     shares = np.array([share for _, share in points])
@@ -65,18 +66,18 @@ def test_block_figures_fails_on_a_stopped_ring(tmp_path):
     path = tmp_path / "block_low.txt"
     frequencies = [13e6] * 17
     frequencies[5] = 0.2e6
-    ring_record(path, frequencies, model_bench.BLOCK["low"]["stop"], 300e-9, step=0.5e-9)
-    with pytest.raises(model_bench.ModelError, match="ring 5"):
-        model_bench.block_figures(path, "low", VDD)
+    ring_record(path, frequencies, model_runs.BLOCK["low"]["stop"], 300e-9, step=0.5e-9)
+    with pytest.raises(model_runs.ModelError, match="ring 5"):
+        model_runs.block_figures(path, "low", VDD)
 
 
 def test_block_figures_fails_on_a_garbled_file(tmp_path):
     path = tmp_path / "block_low.txt"
     path.write_text("time ro0\n0 1.2\n1e-9 zero\n")
     with pytest.raises(MeasureError):
-        model_bench.block_figures(path, "low", VDD)
+        model_runs.block_figures(path, "low", VDD)
     with pytest.raises(MeasureError):
-        model_bench.block_figures(tmp_path / "missing.txt", "low", VDD)
+        model_runs.block_figures(tmp_path / "missing.txt", "low", VDD)
 
 
 def noise_files(folder, density_n, density_p):
@@ -88,7 +89,7 @@ def noise_files(folder, density_n, density_p):
 def test_jitter_from_a_known_density(tmp_path):
     noise_files(tmp_path, 3e-13, 3e-13)
     log = "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n"
-    sigma, currents, densities = model_bench.jitter(tmp_path, log, 13e6)
+    sigma, currents, densities = model_runs.jitter(tmp_path, log, 13e6)
     edge = 1 / (6 * 13e6)
     expected = math.sqrt(6 * (3e-13) ** 2 * edge / 2) / 3e-7
     assert sigma == pytest.approx(expected, rel=1e-3)
@@ -96,21 +97,21 @@ def test_jitter_from_a_known_density(tmp_path):
 
     # twice the density doubles the jitter, and twice the current halves it
     noise_files(tmp_path, 6e-13, 6e-13)
-    assert model_bench.jitter(tmp_path, log, 13e6)[0] == pytest.approx(2 * expected, rel=1e-3)
+    assert model_runs.jitter(tmp_path, log, 13e6)[0] == pytest.approx(2 * expected, rel=1e-3)
     noise_files(tmp_path, 3e-13, 3e-13)
     log = "current_n = 6.0e-07\ncurrent_p = 6.0e-07\n"
-    assert model_bench.jitter(tmp_path, log, 13e6)[0] == pytest.approx(expected / 2, rel=1e-3)
+    assert model_runs.jitter(tmp_path, log, 13e6)[0] == pytest.approx(expected / 2, rel=1e-3)
 
 
 def test_jitter_fails_without_a_current_or_a_started_reference(tmp_path):
     noise_files(tmp_path, 3e-13, 3e-13)
-    with pytest.raises(model_bench.ModelError, match="current_p"):
-        model_bench.jitter(tmp_path, "current_n = 3.0e-07\n", 13e6)
-    with pytest.raises(model_bench.ModelError, match="did not start"):
-        model_bench.jitter(tmp_path, "current_n = 1e-12\ncurrent_p = 3e-07\n", 13e6)
+    with pytest.raises(model_runs.ModelError, match="current_p"):
+        model_runs.jitter(tmp_path, "current_n = 3.0e-07\n", 13e6)
+    with pytest.raises(model_runs.ModelError, match="did not start"):
+        model_runs.jitter(tmp_path, "current_n = 1e-12\ncurrent_p = 3e-07\n", 13e6)
     (tmp_path / "noise_p.txt").write_text("frequency onoise_spectrum\n1e4\n")
-    with pytest.raises((model_bench.ModelError, ValueError)):
-        model_bench.jitter(tmp_path, "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n", 13e6)
+    with pytest.raises((model_runs.ModelError, ValueError)):
+        model_runs.jitter(tmp_path, "current_n = 3.0e-07\ncurrent_p = 3.0e-07\n", 13e6)
 
 
 def own_noise_files(folder, flicker, white):
@@ -127,8 +128,8 @@ OWN_LOG = "current_n = 3.0e-07\ncurrent_p = 2.0e-07\nown_current_n = 3.001e-07\n
 def test_count_noise_from_known_own_noise(tmp_path):
     flicker, white = {"n": 3e-20, "p": 4e-20}, {"n": 8e-26, "p": 9e-26}
     own_noise_files(tmp_path, flicker, white)
-    window = 256 * model_bench.PERIOD
-    figures, fits, h, level = model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+    window = 256 * model_runs.PERIOD
+    figures, fits, h, level = model_runs.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
     assert fits["n"][0] == pytest.approx(3e-20, rel=1e-4) and fits["p"][1] == pytest.approx(9e-26, rel=1e-4)
     assert h == pytest.approx((3e-20 / 3.001e-7**2 + 4e-20 / 2e-7**2) / 12, rel=1e-4)
     counts = 20e6 * window
@@ -139,24 +140,24 @@ def test_count_noise_from_known_own_noise(tmp_path):
 
 def test_count_noise_fails_on_a_missing_gate_or_file(tmp_path):
     own_noise_files(tmp_path, {"n": 3e-20, "p": 4e-20}, {"n": 8e-26, "p": 9e-26})
-    window = 256 * model_bench.PERIOD
-    with pytest.raises(model_bench.ModelError, match="gate was not set"):
-        model_bench.count_noise_figures(tmp_path, OWN_LOG.replace("own_current_p = 2.0e-07", "own_current_p = 1e-12"),
+    window = 256 * model_runs.PERIOD
+    with pytest.raises(model_runs.ModelError, match="gate was not set"):
+        model_runs.count_noise_figures(tmp_path, OWN_LOG.replace("own_current_p = 2.0e-07", "own_current_p = 1e-12"),
                                         20e6, window)
-    with pytest.raises(model_bench.ModelError, match="no own_current_n"):
-        model_bench.count_noise_figures(tmp_path, "current_n = 3.0e-07\ncurrent_p = 2.0e-07\n", 20e6, window)
+    with pytest.raises(model_runs.ModelError, match="no own_current_n"):
+        model_runs.count_noise_figures(tmp_path, "current_n = 3.0e-07\ncurrent_p = 2.0e-07\n", 20e6, window)
     (tmp_path / "own_noise_p.txt").write_text("frequency onoise_spectrum\n1 2e-7\n10 zero\n")
-    with pytest.raises(model_bench.ModelError, match="own_noise_p"):
-        model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+    with pytest.raises(model_runs.ModelError, match="own_noise_p"):
+        model_runs.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
     (tmp_path / "own_noise_p.txt").unlink()
-    with pytest.raises(model_bench.ModelError, match="own_noise_p"):
-        model_bench.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
+    with pytest.raises(model_runs.ModelError, match="own_noise_p"):
+        model_runs.count_noise_figures(tmp_path, OWN_LOG, 20e6, window)
 
 
 def test_noise_deck_sets_the_own_gates_and_sweeps_down(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "ihp-sg13g2").mkdir()
-    text = model_bench.noise_deck(tmp_path / "header.spice", tmp_path / "rp_array.spice", "low")
+    text = model_runs.noise_deck(tmp_path / "header.spice", tmp_path / "rp_array.spice", "low")
     lines = text.splitlines()
     assert lines.index("alter vgate_n dc = $&bias_n") < lines.index("op", lines.index("alter vgate_n dc = $&bias_n"))
     assert sum(line.startswith("noise v(") and " dec 10 1 1e+09" in line for line in lines) == 4
@@ -179,8 +180,8 @@ def test_macro_deck_sets_range_and_cycles(tmp_path):
 
 def test_block_deck_method_and_step_cap_per_range(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    low = model_bench.block_deck(header, netlist, "low").splitlines()
-    high = model_bench.block_deck(header, netlist, "high").splitlines()
+    low = model_runs.block_deck(header, netlist, "low").splitlines()
+    high = model_runs.block_deck(header, netlist, "high").splitlines()
     assert ".option method=trap xmu=0.49" in low
     assert ".option method=gear" in high
     assert not any(line.startswith(".option method=trap") for line in high)
@@ -189,7 +190,7 @@ def test_block_deck_method_and_step_cap_per_range(tmp_path):
     assert len(low_tran) == 1 and len(high_tran) == 1
     assert float(low_tran[0][4]) == pytest.approx(0.5e-9)
     assert float(high_tran[0][4]) == pytest.approx(0.05e-9)
-    assert float(high_tran[0][2]) == pytest.approx(model_bench.ENABLE + 3.1e-6)
+    assert float(high_tran[0][2]) == pytest.approx(model_runs.ENABLE + 3.1e-6)
 
 
 def test_macro_deck_caps_the_high_range_step(tmp_path):
@@ -202,7 +203,7 @@ def test_macro_deck_caps_the_high_range_step(tmp_path):
 def test_block_deck_raises_range_with_the_enables(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     for name, level in (("low", "{0*vddd}"), ("high", "{1*vddd}")):
-        lines = model_bench.block_deck(header, netlist, name).splitlines()
+        lines = model_runs.block_deck(header, netlist, name).splitlines()
         enable = next(line for line in lines if line.startswith("venable "))
         range_source = next(line for line in lines if line.startswith("vrange "))
         assert enable.split("pwl(")[1].split()[:4] == range_source.split("pwl(")[1].split()[:4]

@@ -9,7 +9,9 @@ sys.path.insert(0, str(SCRIPTS))
 
 import chip  # noqa: E402
 import mc  # noqa: E402
+import model_runs  # noqa: E402
 import puf  # noqa: E402
+from model_runs import ModelError  # noqa: E402
 from puf import PufError  # noqa: E402
 
 RINGS = chip.RINGS
@@ -28,7 +30,7 @@ def table_file(path, chips, repeat_shift=0.0, with_repeat=True):
 
 
 def bench_text(counts, response=None, sat="0", seed=7):
-    response = puf.response_of(counts) if response is None else response
+    response = model_runs.response_of(counts) if response is None else response
     return "\n".join([
         "counts " + " ".join(str(value) for value in counts),
         f"resp {response:04x}",
@@ -88,14 +90,14 @@ def test_response_of_counts_is_bit_i_over_ring_i_plus_one():
     counts = [400] * RINGS
     counts[0] = 401
     counts[16] = 401
-    assert puf.response_of(counts) == 0x0001
+    assert model_runs.response_of(counts) == 0x0001
 
 
 # bench output
 
 def test_bench_output_parsed():
     counts = [640, 320] * 8 + [640]
-    assert puf.parse_bench(bench_text(counts), 7) == (0x5555, counts)
+    assert model_runs.parse_bench(bench_text(counts), 7) == (0x5555, counts)
 
 
 @pytest.mark.parametrize("garble", [
@@ -110,8 +112,8 @@ def test_bench_output_parsed():
     lambda text: "",
 ])
 def test_garbled_bench_output_fails(garble):
-    with pytest.raises(PufError):
-        puf.parse_bench(garble(bench_text([640, 320] * 8 + [640])), 7)
+    with pytest.raises(ModelError):
+        model_runs.parse_bench(garble(bench_text([640, 320] * 8 + [640])), 7)
 
 
 # inputs
@@ -188,7 +190,7 @@ def test_bench_gives_known_responses(tmp_path):
     analog_path.write_text("delay_low 40\njitter_low 0\n")
     analog = puf.read_analog(analog_path, "low")
 
-    image = puf.compile_bench(tmp_path)
+    image = model_runs.compile_bench(tmp_path)
     response, counts = puf.evaluate(image, tmp_path, analog, "low", 32, 1, "nominal", table[1, "nominal"])
     assert response == 0x5555
     assert all(abs(count - f * 32 * 125e-9) <= 1 for count, f in zip(counts, alternating))
@@ -203,17 +205,17 @@ def test_bench_gives_known_responses(tmp_path):
 ])
 def test_bench_fails_without_done_or_with_an_unknown_output(tmp_path, monkeypatch, name, old, new, message):
     sources = []
-    for source in puf.SOURCES:
+    for source in model_runs.SOURCES:
         text = source.read_text()
         if source.name == name:
             assert old in text
             text = text.replace(old, new)
         sources.append(tmp_path / source.name)
         sources[-1].write_text(text)
-    monkeypatch.setattr(puf, "SOURCES", sources)
+    monkeypatch.setattr(model_runs, "SOURCES", sources)
     analog_path = tmp_path / "analog.txt"
     analog_path.write_text("delay_low 40\njitter_low 0\n")
 
-    image = puf.compile_bench(tmp_path)
+    image = model_runs.compile_bench(tmp_path)
     with pytest.raises(PufError, match=message):
         puf.evaluate(image, tmp_path, puf.read_analog(analog_path, "low"), "low", 8, 1, "nominal", np.full(RINGS, 13e6))
