@@ -29,10 +29,10 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
 * integration
-* gear, as in the macro bench. the high range runs at 0.05 ns steps, where a ring read 0.24% slow
-* against its 0.0125 ns figure (0.50% at 0.1 ns against 0.025 ns), and the low range at 0.5 ns,
-* within 0.2% of its 0.125 ns figure
-.option method=gear
+* trapezoidal with a trace of damping. a ring read within 0.04% of its 0.125 ns figure at 0.5 ns in
+* the low range and within 0.06% of its 0.0125 ns figure at 0.05 ns in the high range, where 0.1 ns
+* read it 0.25% slow
+.option method=trap xmu=0.49
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control

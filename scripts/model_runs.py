@@ -22,11 +22,9 @@ ENABLE = 100e-9
 # block runs start with both enables low, as an evaluation does, and end with the window. each ring's
 # settled frequency is its mean over the last part, and the settling is the rings' mean frequency
 # against time over that, in bins
-# the high range runs gear at 0.05 ns, as the macro bench does, so that both read a ring equally
-# slow (0.24% against a 0.0125 ns run). trapezoidal integration at 0.1 ns read it 0.37% fast
-# against 0.025 ns
+# both ranges run as the ratio bench does, trapezoidal with a trace of damping at 0.5 ns and 0.05 ns
 BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9, "method": "trap xmu=0.49"},
-         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.05e-9, "method": "gear"}}
+         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.05e-9, "method": "trap xmu=0.49"}}
 
 BIN = 100e-9
 PROBE = "xmacro.ro{ring}"

@@ -25,12 +25,12 @@ xnenb enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpenb enb en vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * reference input diode
-* the input diode and the bank only have to match each other. they are 2u by 2u because their
-* mismatch is common to all 17 rings, and in weak inversion a 0.5u pair (about 11 mV of threshold
-* difference) would move every ring of a chip by about 35%. with 4u by 4u units the high range
-* did not start within 2.5 us of enable at the slow corner, because the reference charges every
-* unit gate on ibias.
-xnin ibias ibias vss vss sg13_lv_nmos w=2u l=2u
+* the input diode and the bank only have to match each other. their mismatch is common to all 17
+* rings, and in weak inversion a 0.5u pair (about 11 mV of threshold difference) would move every
+* ring of a chip by about 35%, so they are 1.4u by 1.4u (about 9% a chip, one sigma). they are
+* no larger, because the reference alone charges all 121 unit gates on ibias when the high range
+* is enabled, and the high range must settle before counting starts
+xnin ibias ibias vss vss sg13_lv_nmos w=1.4u l=1.4u
 
 * nmos bank, six units always on and 114 more in the high range
 * each unit is the input diode, drawn as a finger of a wider device, because a single wide channel
@@ -40,26 +40,26 @@ xnin ibias ibias vss vss sg13_lv_nmos w=2u l=2u
 * current between the ranges (moderate inversion of the starving devices and the fixed delay of
 * the switches), and 20 puts the high range near 200 MHz with a frequency ratio of 8.7 to 10.6
 * over the corners
-xnu0 low ibias vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu1 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu2 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu3 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu4 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu5 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu6 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu7 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu8 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu9 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu10 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu11 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu12 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu13 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu14 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu15 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu16 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu17 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu18 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
-xnu19 hs ibias_hi vss vss sg13_lv_nmos w=12u l=2u ng=6
+xnu0 low ibias vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu1 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu2 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu3 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu4 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu5 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu6 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu7 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu8 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu9 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu10 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu11 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu12 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu13 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu14 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu15 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu16 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu17 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu18 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
+xnu19 hs ibias_hi vss vss sg13_lv_nmos w=8.4u l=1.4u ng=6
 
 * range switch
 xnrl range_lo range_hi vss vss sg13_lv_nmos w=0.15u l=0.13u
