@@ -211,3 +211,116 @@ now covers it. Figures come from the schematic unless they name the extracted ar
      - minor
      - SEED=n selects mismatch chip n, and 0 is the nominal chip.
      - README example of a mismatch chip.
+
+Review of the built specification
+---------------------------------
+
+The built macro was run as a new user would, from a fresh clone, and its netlists, benches, model,
+layout and documents were read against the specification. The findings below are those of that
+review, with the fix that was made and the run that covers it. Figures name their run and come
+from the extracted array unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The high-range transistor counts that the model is judged against were taken with gear at
+       a 0.5 ns step cap, and a lone high-range ring read 3% slow that way, about 4 counts of 137
+       over 8 cycles against the model's limit of 2.
+     - serious
+     - Every run that counts or times high-range edges uses a step and method that a run at a
+       quarter of that step confirms within 0.2% on one ring at the typical corner, and the
+       low range gets the same check. The checks are recorded in doc/failures.rst ("Step checks
+       on the final slice").
+     - model bench at every corner (model_agreement), ratio bench, chip bench.
+   * - B2
+     - The jitter estimate took the starving devices' noise at the ring frequency only, so
+       flicker noise, which a read passes from 1/tau up, was left out.
+     - moderate
+     - The model bench integrates the starving devices' own noise on a neighbour pair's count
+       difference from 1/tau up, for tau of one second, one day and ten years, and prints the
+       white and flicker parts separately (scripts/count_noise.py).
+     - model bench in CI (flicker_count_sigma_*, white_count_sigma_*), datasheet.
+   * - B3
+     - The drawn array ran at 13.0 MHz and 137.1 MHz from 12.57 uA, against about 20 MHz and
+       200 MHz from about 10 uA, because each ring node carried its MIM plate, its hookup and the
+       drawn wiring.
+     - serious
+     - The MIM plates are gone. The starving devices sit next to the ring nodes, the switches
+       next to the rails, the bank ratio is 20 and the reference 125 nA (doc/failures.rst, "Ring
+       node load without the MIM" and "Fast mode of a light ring").
+     - project rows low_range_frequency and high_range_frequency, current bench at every corner.
+   * - B4
+     - The whole of CI took 395 to 423 CPU minutes, which cannot finish on a 2-core machine
+       within 120 minutes.
+     - serious
+     - The function row is judged on the model bench's macro runs, the chip bench loads its
+       counter clocks with 1 pF more and runs five conditions, the clock buffers' edges no longer
+       cause rejected steps at the fine high-range cap, and the cost of every bench is measured.
+       The budget is still missed and is listed in signoff/pending (ci_cost).
+     - README cost table, the time that .ci/run prints.
+   * - B5
+     - The function rows ran six 8-cycle macro runs beside the model bench's six runs of the same
+       chip at the same corners.
+     - moderate
+     - The function row reads model.resp_errors, the macro bench's own check on the model bench's
+       macro runs (32 low-range and 8 high-range cycles at every corner).
+     - model bench in CI (resp_errors).
+   * - B6
+     - `make isolation SEED=n` drew another chip than `make mc` chip n, size comments were stale,
+       and the CI budget stood as 150, 200 and 220 CPU minutes in three places.
+     - minor
+     - `make isolation` builds its decks with the chip bench's own functions and checks every
+       ring transistor's offset against the chip bench's netlist. The comments and the budget
+       (190 CPU minutes, 105 minutes on two cores) are current.
+     - tests/test_isolation.py, `make isolation SEED=2` (README).
+
+Review of the operating-point changes
+-------------------------------------
+
+The ring stage order, the enable NAND without its en PMOS, the ring nodes without capacitors, the
+bank ratio of 20 and the 1 pF bias capacitors were reviewed from the specification, the plan and a
+description of the changes. The reviewer built a replica of the mirror bank and one or seventeen
+slices, with the drawn wiring as capacitors and an ideal reference current (125 nA typical, 99 nA
+slow, 168 nA fast), and ran it in ngspice. The replica ran at 18.3 MHz and 185 MHz at the typical
+corner, against 20.3 MHz and 204.6 MHz on the extracted array. The figures in the failing cases
+come from those replica runs, which are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With 2u by 2u units the reference alone charged the gates of 121 units on ibias when the
+       high range was enabled. From both enables low the ring ran 34% slow 2.0 us after enable at
+       the typical corner, and at the slow corner its first edge came at 2.35 us, after counting
+       had started.
+     - serious
+     - The input diode and every bank unit are 1.4u by 1.4u, half the gate area of a 2u unit.
+       The high-range settling is measured from both enables low on the extracted array (README).
+     - model bench block runs at every corner (settling table), model_agreement.
+   * - D2
+     - With range_hi held high in power-down, the 114 high-range units leak through their drain
+       switch into the clamped vbp, 1.09 uA at the fast corner.
+     - moderate
+     - None needed: rp_seq drives range_hi as the sampled range and bias_en together, so range_hi
+       is low whenever bias_en is low, and reset clears it.
+     - logic bench (tb_sequence), powerdown bench.
+   * - D3
+     - enable_settle has little margin on a chip whose bank current is low by mismatch: the mirror
+       alone took 1.85 us to 5% at the slow corner with 76 nA, about 3 sigma below 99 nA.
+     - minor
+     - Open. The row is met on the nominal chip (settle bench, slow corner), and a low-current
+       mismatch chip is not run at the slow corner.
+     - settle bench.
