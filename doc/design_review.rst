@@ -322,5 +322,6 @@ come from those replica runs, which are not committed.
        alone took 1.85 us to 5% at the slow corner with 76 nA, about 3 sigma below 99 nA.
      - minor
      - Open. The row is met on the nominal chip (settle bench, slow corner), and a low-current
-       mismatch chip is not run at the slow corner.
+       mismatch chip is not run at the slow corner. The smaller units of D1 raise the bank's
+       mismatch from about 6% to about 9% a chip (hand estimate), which takes some of this margin.
      - settle bench.
