@@ -105,15 +105,14 @@ vto window_to 0 {t_to}
 
 * integration
 * trtol back at its default of 7, which ngspice lowers to 1 for any circuit with xspice devices.
-* that took about 40% off a high-range run at the 0.5 ns cap. trapezoidal integration once
-* rejected a step after the logic had run past it (time reversal in the icarus shim), which
-* voids the run, so gear is used.
-* the high range is capped at 0.05 ns. there gear read a high-range ring 0.24% slow against its
-* 0.0125 ns figure, and 0.50% slow at 0.1 ns against 0.025 ns. with a 0.5 ns cap its long steps ran
-* into the clock buffers' edges and almost a third of them were rejected. the low range reads
-* within 0.2% of its 0.125 ns figure at 0.5 ns
+* the low range runs gear at 0.5 ns, where a ring read within 0.15% of its 0.125 ns figure, because
+* trapezoidal integration at that cap once rejected a step after the logic had run past it (time
+* reversal in the icarus shim), which voids the run. the high range runs trapezoidal with a trace
+* of damping at 0.05 ns, within 0.06% of its 0.0125 ns figure, where gear read 0.24% slow. at that
+* cap at most 11 steps of 129,000 were rejected at any corner, none after the logic had moved on
 .option method=gear
 .param step_cap={range > 0.5 ? 0.05n : 0.5n}
+.csparam high_range={range}
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 + v(resp0) v(resp1) v(resp2) v(resp3) v(resp4) v(resp5) v(resp6) v(resp7) v(resp8) v(resp9) v(resp10) v(resp11)
@@ -127,6 +126,9 @@ vto window_to 0 {t_to}
 
 .control
 set xtrtol=7
+if high_range > 0.5
+  option method=trap xmu=0.49
+end
 run
 rusage all
 set wr_vecnames
