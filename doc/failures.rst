@@ -321,3 +321,75 @@ high-range run lasts to the end of the macro's window (3.0 us after enable) and 
 to 2.6 us, where the low range has long settled. The model takes each ring's frequency from the end of the run and the settling from the mean
 of the rings over the run. The model then agreed within 1 count of the macro at the typical and
 slow corners (model bench).
+
+Step checks on the final slice
+------------------------------
+
+The earlier macro runs took the high range with gear at a 0.5 ns cap, which read a lone ring up to
+3% slow. On the final slice every run that counts or times ring edges was checked against a run at
+a quarter of its step, with the same method, on ring 8 of the extracted nominal array at the
+typical corner. The runs are the ratio bench's deck cut to one range and started from the bias
+operating point (hand runs, not committed). The low range is timed from 0.4 us to 1.4 us and the
+high range from 0.2 us to 0.6 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 15 15
+
+   * - Method and step
+     - At the step
+     - At a quarter
+     - Difference
+     - Used by
+   * - low, trapezoidal, xmu 0.49, 0.5 ns
+     - 20.3236 MHz
+     - 20.3311 MHz
+     - -0.037%
+     - ratio bench, block runs
+   * - low, gear, 0.5 ns
+     - 20.2953 MHz
+     - 20.3249 MHz
+     - -0.146%
+     - macro bench
+   * - high, trapezoidal, xmu 0.49, 0.05 ns
+     - 205.0067 MHz
+     - 205.1105 MHz
+     - -0.051%
+     - macro and ratio benches, block runs
+   * - high, trapezoidal, xmu 0.49, 0.1 ns
+     - 204.5928 MHz
+     - 205.1053 MHz
+     - -0.250%
+     - none
+
+On the slice with 0.4u switches the same check read gear at 0.1 ns 0.50% slow and at 0.05 ns 0.24%
+slow against a quarter of its step, and plain trapezoidal integration at 0.1 ns 0.37% fast. The
+chip bench's own checks are in the README. With the high range capped at 0.05 ns, trapezoidal
+integration rejected at most 11 of 129,000 steps in the macro bench at any corner and the logic
+never ran past a rejected step, which was the reason for gear before.
+
+Clock buffers made the integrator reject steps
+----------------------------------------------
+
+At a 0.5 ns cap with gear, a high-range macro run of the nominal chip took 57,122 timepoints of
+which 17,401 were rejected (typical corner, extracted, slice with 0.4u switches). A block deck of
+the same circuit took 7,838 timepoints to 1.6 us with its 17 clock buffers and 3,298 without them,
+and a 17-input adc_bridge with explicit delays changed nothing. Long steps ran into the clock
+buffers' 0.2 ns edges on VDDD and were thrown away.
+
+Fix: at the 0.05 ns cap that accuracy needs, almost every step is set by the cap and hardly any is
+rejected. The chip bench, which times the rings on the buffer's middle node and not on the clock,
+loads each counter clock with 1 pF more in the low range, which moves a ring by 0.010% at most
+(reltol=1e-4 runs of chip 1) and removes nearly every rejected step.
+
+Block runs held the high range from the start
+---------------------------------------------
+
+The model bench's high-range block run held range_hi high from the start of the run, while rp_seq
+raises it together with bias_en. The block run then settled later than the macro run (first edge
+778 ns after enable, 212.09 MHz at 2.0 us against the macro's 213.73 MHz), and the model counted
+213 where the transistors counted 215 (model bench, typical, slice with 0.4u switches).
+
+Fix: range_hi rises with the enables in the block runs. A rerun of the block deck had its first
+edge at 437 ns and settled within 0.01% of the macro run, and the model then counted 214 against
+215 (hand evaluation of the model with that run).
