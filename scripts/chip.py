@@ -57,29 +57,31 @@ class Timing:
 
 
 # ring_en rises at enable, the rings are timed from enable + settle for window seconds
-# the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp
-# by about 3 mV, which recover in about 70 ns through the decoupling, so the rings of chip 1 read 1.2%
-# fast on average from 100 ns to 200 ns after ring_en and 0.08% fast from 200 ns to 400 ns, against
-# 400 ns to 800 ns. with every ring running, a ring's frequency also wanders by 0.2% to 0.9% from one
-# 100 ns window to the next through the shared bias lines
+# the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp,
+# which recover through the decoupling, so the rings of chip 1 read 0.57% fast on average from 100 ns
+# to 200 ns after ring_en, 0.21% from 200 ns to 300 ns and 0.03% from 300 ns to 400 ns, against
+# 400 ns to 800 ns (0.12% over the 200 ns window). a ring's frequency also wanders by up to 0.15% from
+# one 100 ns window to the next through the shared bias lines
 TIMING = {
-    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.4e-9),
+    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.8e-9),
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
 # with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small, so the rule keeps a trace of damping. in the low range,
-# where the step limit sets nearly every step, the damping reads the rings fast in proportion to the
-# step (0.1% at 0.5 ns with xmu=0.49) and the plain rule reads them slow (0.16% at 0.5 ns). half the
-# damping at 0.4 ns came within 0.15% of a reltol=1e-4 run at 0.1 ns on every ring of chips 1 and 2
-OPTIONS = {"low": "xmu=0.495", "high": "xmu=0.49"}
+# stopped some chips with timestep too small, so the rule keeps some damping. in the low range the
+# step limit sets every step, the trapezoidal rule reads the rings slow by about 0.3% times the step
+# in ns squared, and the damping reads them fast by about 7% times the step in ns times 0.5 - xmu.
+# xmu=0.466 at 0.8 ns balances the two
+# the operating point skips its plain Newton iterations, which never converged on this netlist,
+# and goes straight to gmin stepping
+OPTIONS = {"low": "xmu=0.466 noopiter", "high": "xmu=0.49"}
 
 
 # each counter clock gets this much more load at the top level in the low range. the clock buffers
-# then switch in a few ns instead of 0.2 ns. their sharp edges, 34 every ring period from 17 rings out
-# of step, took most of the timepoints and nearly every rejected one, while the rings move by 0.01%
-# at most with the load (reltol=1e-4 runs of chip 1). a high-range period is too short for it
-CLOCK_LOAD = {"low": 1e-12, "high": 0}
+# then switch in tens of ns instead of 0.2 ns, and the step limit and not their edges sets the step
+# (at 1 ns, 425 timepoints and 3 rejected with 10 pF against 669 and 138 with 1 pF). the rings do not
+# see it, because each buffer's input stage isolates its output. a high-range period is too short for it
+CLOCK_LOAD = {"low": 10e-12, "high": 0}
 
 
 class ChipError(Exception):

@@ -175,7 +175,7 @@ def test_deck_loads_every_counter_clock_with_a_plain_capacitor_in_the_low_range(
     text = chip.deck([], [], chip.MEASURED, TIMING, False)
     loads = [line.split() for line in text.splitlines() if line.startswith("cload")]
     assert [fields[1:3] for fields in loads] == [[f"ck{ring}", "0"] for ring in range(chip.RINGS)]
-    assert {float(fields[3]) for fields in loads} == {1e-12}
+    assert {float(fields[3]) for fields in loads} == {10e-12}
     assert [line.split()[0] for line in text.splitlines() if line.lower().startswith("x")] == ["xmacro"]
     assert "cload" not in chip.deck([], [], chip.MEASURED, TIMING, True)
 
@@ -223,3 +223,12 @@ def test_simulate_names_the_dead_ring_and_the_time_spent(tmp_path, monkeypatch, 
     monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
     with pytest.raises(ChipError, match=r"condition1.txt, ring 5: .*\(40.0 CPU s over the 5 conditions\)"):
         chip.simulate(1, tmp_path, TIMING, False, repeat=True)
+
+
+def test_low_range_deck_carries_its_step_and_options():
+    text = chip.deck([], [], chip.MEASURED, chip.TIMING["low"], False, chip.OPTIONS["low"])
+    assert "option xmu=0.466 noopiter" in text.splitlines()
+    assert text.count("\ntran 8e-10 4.05e-07\n") == len(chip.MEASURED)
+    high = chip.deck([], [], chip.MEASURED, chip.TIMING["high"], True, chip.OPTIONS["high"])
+    assert "option xmu=0.49" in high.splitlines() and "noopiter" not in high
+    assert high.count("\ntran 2.5e-10 1.05e-07\n") == len(chip.MEASURED)
