@@ -58,29 +58,31 @@ class Timing:
 
 # ring_en rises at enable, the rings are timed from enable + settle for window seconds
 # the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp,
-# which recover through the decoupling, so the rings of chip 1 read 0.57% fast on average from 100 ns
-# to 200 ns after ring_en, 0.21% from 200 ns to 300 ns and 0.03% from 300 ns to 400 ns, against
-# 400 ns to 800 ns (0.12% over the 200 ns window). a ring's frequency also wanders by up to 0.15% from
-# one 100 ns window to the next through the shared bias lines
+# which recover through the decoupling. the rings of chip 1 read 0.57% fast on average from 100 ns to
+# 200 ns after ring_en, 0.21% from 200 ns to 300 ns and 0.03% from 300 ns to 400 ns, against 400 ns to
+# 800 ns, so the window below reads them 0.12% fast. a ring's frequency also wanders by up to 0.15%
+# from one 100 ns window to the next through the shared bias lines
 TIMING = {
-    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.8e-9),
+    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.7e-9),
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
 # with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small, so the rule keeps some damping. in the low range the
-# step limit sets every step, the trapezoidal rule reads the rings slow by about 0.3% times the step
-# in ns squared, and the damping reads them fast by about 7% times the step in ns times 0.5 - xmu.
-# xmu=0.466 at 0.8 ns balances the two
-# the operating point skips its plain Newton iterations, which never converged on this netlist,
-# and goes straight to gmin stepping
-OPTIONS = {"low": "xmu=0.466 noopiter", "high": "xmu=0.49"}
+# stopped some chips with timestep too small, so the rule keeps some damping. in the low range the step
+# limit sets every step. the trapezoidal rule then reads the rings slow, by 0.28% on average at 1 ns,
+# and the damping reads them fast in proportion to the step and to 0.5 - xmu. xmu=0.47 at 0.7 ns came
+# within 0.04% of a reltol=1e-4 run on every ring of chip 1 at nominal and of chip 2 at 1.08 V and
+# 70 C, where 0.8 ns with xmu=0.466 was 0.07% off
+# the operating point goes straight to gmin stepping. its plain Newton iterations failed in every
+# condition of chips 1 and 2 and cost about 100 iterations a condition
+OPTIONS = {"low": "xmu=0.47 noopiter", "high": "xmu=0.49"}
 
 
-# each counter clock gets this much more load at the top level in the low range. the clock buffers
-# then switch in tens of ns instead of 0.2 ns, and the step limit and not their edges sets the step
-# (at 1 ns, 425 timepoints and 3 rejected with 10 pF against 669 and 138 with 1 pF). the rings do not
-# see it, because each buffer's input stage isolates its output. a high-range period is too short for it
+# each counter clock gets this much more load at the top level in the low range. the clock buffers then
+# ramp over tens of ns instead of switching in 0.2 ns, so the step limit and not their edges sets the
+# step (chip 1 at 1 ns: 425 timepoints and 3 rejected with 10 pF, 669 and 138 with 1 pF). the rings
+# of chip 1 move by 0.007% at most with it in reltol=1e-4 runs, because the buffer's input stage keeps
+# the load off the ring. a high-range period is too short for it
 CLOCK_LOAD = {"low": 10e-12, "high": 0}
 
 
@@ -327,11 +329,11 @@ def main(argv=None):
     top.add_argument("--folder", type=Path, help="run folder (default build/mc/RANGE/chipSEED)")
     top.add_argument("--settle", type=quantity, help="settle time after ring_en, such as 100n")
     top.add_argument("--window", type=quantity, help="measurement window, such as 200n")
-    top.add_argument("--step", type=quantity, help="largest time step, such as 1n (default a fiftieth of the run)")
+    top.add_argument("--step", type=quantity, help="largest time step, such as 1n (default 0.7n in the low range, 0.25n in the high range)")
     top.add_argument("--header", type=Path, help="file of model lines to include instead of the kit's")
     top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
     top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
-                                       "(default xmu=0.495 in the low range, xmu=0.49 in the high range)")
+                                       "(default xmu=0.47 noopiter in the low range, xmu=0.49 in the high range)")
     top.add_argument("--repeat", action="store_true", help="run nominal again and check that the draw was kept")
     top.add_argument("--keep", action="store_true", help="keep the waveform files")
     args = top.parse_args(argv)
