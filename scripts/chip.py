@@ -149,7 +149,7 @@ def control(conditions, timing, high, options):
     return lines + [".endc"]
 
 
-def deck(header, netlist, conditions, timing, high, options=""):
+def deck(header, netlist, conditions, timing, high, options="", load=None):
     lines = ["* rhoprint mismatch chip, all rings, supply and temperature conditions"]
     lines += header
     lines += [f".include {path}" for path in netlist]
@@ -172,7 +172,8 @@ def deck(header, netlist, conditions, timing, high, options=""):
         "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
         "",
     ]
-    load = CLOCK_LOAD["high" if high else "low"]
+    if load is None:
+        load = CLOCK_LOAD["high" if high else "low"]
     if load:
         lines += ["* counter clock loads, plain capacitors that draw no mismatch"]
         lines += [f"cload{ring} ck{ring} 0 {load:g}" for ring in range(RINGS)] + [""]
@@ -277,11 +278,12 @@ def checked_log(folder, code, name="run.log"):
     return log_text
 
 
-def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False, repeat=False):
+def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False, repeat=False,
+             load=None):
     conditions = CONDITIONS if repeat else MEASURED
     if options is None:
         options = OPTIONS["high" if high else "low"]
-    text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options)
+    text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options, load)
     code, cpu, marks = run_ngspice(folder, text)
     log_text = checked_log(folder, code)
 
@@ -334,6 +336,8 @@ def main(argv=None):
     top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
     top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
                                        "(default xmu=0.47 noopiter in the low range, xmu=0.49 in the high range)")
+    top.add_argument("--clock-load", type=quantity, help="extra load on each counter clock, such as 0 "
+                                                        "(default 10p in the low range, none in the high range)")
     top.add_argument("--repeat", action="store_true", help="run nominal again and check that the draw was kept")
     top.add_argument("--keep", action="store_true", help="keep the waveform files")
     args = top.parse_args(argv)
@@ -345,10 +349,12 @@ def main(argv=None):
     netlist = [path.resolve() for path in args.netlist] if args.netlist else None
     if args.seed < 0:
         top.error("seed must be 0 or more")
+    if args.clock_load is not None and args.clock_load < 0:
+        top.error("--clock-load must be 0 or more")
 
     try:
         rows, cpu, drift = simulate(args.seed, folder, timing, args.range == "high", header, netlist,
-                                    args.options, args.keep, args.repeat)
+                                    args.options, args.keep, args.repeat, args.clock_load)
     except ChipError as error:
         print(f"chip.py: chip {args.seed}: {error}", file=sys.stderr)
         return 1

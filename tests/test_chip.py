@@ -180,6 +180,18 @@ def test_deck_loads_every_counter_clock_with_a_plain_capacitor_in_the_low_range(
     assert "cload" not in chip.deck([], [], chip.MEASURED, TIMING, True)
 
 
+def test_clock_load_can_be_set_or_taken_off():
+    unloaded = chip.deck([], [], chip.MEASURED, TIMING, False, load=0)
+    assert "cload" not in unloaded
+    loads = [line.split()[3] for line in chip.deck([], [], chip.MEASURED, TIMING, True, load=2e-12).splitlines()
+             if line.startswith("cload")]
+    assert loads == ["2e-12"] * chip.RINGS
+    with pytest.raises(SystemExit):
+        chip.main(["1", "--clock-load=-1p"])
+    with pytest.raises(SystemExit):
+        chip.main(["1", "--clock-load", "ten"])
+
+
 # conditions run
 
 def fake_ngspice(frequencies):
