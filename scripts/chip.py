@@ -67,12 +67,13 @@ TIMING = {
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
-# with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small, so the rule keeps some damping. in the low range the step
-# limit sets every step. the trapezoidal rule then reads the rings slow, by 0.28% on average at 1 ns,
-# and the damping reads them fast in proportion to the step and to 0.5 - xmu. xmu=0.47 at 0.7 ns came
-# within 0.04% of a reltol=1e-4 run on every ring of chip 1 at nominal and of chip 2 at 1.08 V and
-# 70 C, where 0.8 ns with xmu=0.466 was 0.07% off
+# with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver stopped
+# some chips with timestep too small, so the rule keeps some damping. in the low range the step limit
+# sets every step. the trapezoidal rule then reads the rings slow (0.28% on average at 1 ns with
+# xmu=0.495), and the damping reads them fast in proportion to the step and to 0.5 - xmu. xmu=0.47 at
+# 0.7 ns came within 0.09% of a reltol=1e-4 run at 0.175 ns on every ring of chips 1 and 2 at all five
+# conditions. against a run at 0.25 ns, 0.8 ns with xmu=0.466 was 0.072% off on chip 2 at 1.08 V and
+# 70 C and 0.7 ns was 0.036% off
 # the operating point goes straight to gmin stepping. its plain Newton iterations failed in every
 # condition of chips 1 and 2 and cost about 100 iterations a condition
 OPTIONS = {"low": "xmu=0.47 noopiter", "high": "xmu=0.49"}
