@@ -57,29 +57,34 @@ class Timing:
 
 
 # ring_en rises at enable, the rings are timed from enable + settle for window seconds
-# the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp
-# by about 3 mV, which recover in about 70 ns through the decoupling, so the rings of chip 1 read 1.2%
-# fast on average from 100 ns to 200 ns after ring_en and 0.08% fast from 200 ns to 400 ns, against
-# 400 ns to 800 ns. with every ring running, a ring's frequency also wanders by 0.2% to 0.9% from one
-# 100 ns window to the next through the shared bias lines
+# the low-range settle is set by the bias lines and not by the ring period. ring_en kicks vbn and vbp,
+# which recover through the decoupling. the rings of chip 1 read 0.57% fast on average from 100 ns to
+# 200 ns after ring_en, 0.21% from 200 ns to 300 ns and 0.03% from 300 ns to 400 ns, against 400 ns to
+# 800 ns, so the window below reads them 0.12% fast. a ring's frequency also wanders by up to 0.15%
+# from one 100 ns window to the next through the shared bias lines
 TIMING = {
-    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.4e-9),
+    "low": Timing(enable=5e-9, settle=200e-9, window=200e-9, step=0.7e-9),
     "high": Timing(enable=5e-9, settle=60e-9, window=40e-9, step=0.25e-9),
 }
 
-# with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver
-# stopped some chips with timestep too small, so the rule keeps a trace of damping. in the low range,
-# where the step limit sets nearly every step, the damping reads the rings fast in proportion to the
-# step (0.1% at 0.5 ns with xmu=0.49) and the plain rule reads them slow (0.16% at 0.5 ns). half the
-# damping at 0.4 ns came within 0.15% of a reltol=1e-4 run at 0.1 ns on every ring of chips 1 and 2
-OPTIONS = {"low": "xmu=0.495", "high": "xmu=0.49"}
+# with the plain trapezoidal rule and steps of several ns, the inner node of the bias_en driver stopped
+# some chips with timestep too small, so the rule keeps some damping. in the low range the step limit
+# sets every step. the trapezoidal rule then reads the rings slow (0.28% on average at 1 ns with
+# xmu=0.495), and the damping reads them fast in proportion to the step and to 0.5 - xmu. xmu=0.47 at
+# 0.7 ns came within 0.09% of a reltol=1e-4 run at 0.175 ns on every ring of chips 1 and 2 at all five
+# conditions. against a run at 0.25 ns, 0.8 ns with xmu=0.466 was 0.072% off on chip 2 at 1.08 V and
+# 70 C and 0.7 ns was 0.036% off
+# the operating point goes straight to gmin stepping. its plain Newton iterations failed in every
+# condition of chips 1 and 2 and cost about 100 iterations a condition
+OPTIONS = {"low": "xmu=0.47 noopiter", "high": "xmu=0.49"}
 
 
-# each counter clock gets this much more load at the top level in the low range. the clock buffers
-# then switch in a few ns instead of 0.2 ns. their sharp edges, 34 every ring period from 17 rings out
-# of step, took most of the timepoints and nearly every rejected one, while the rings move by 0.01%
-# at most with the load (reltol=1e-4 runs of chip 1). a high-range period is too short for it
-CLOCK_LOAD = {"low": 1e-12, "high": 0}
+# each counter clock gets this much more load at the top level in the low range. the clock buffers then
+# ramp over tens of ns instead of switching in 0.2 ns, so the step limit and not their edges sets the
+# step (chip 1 at 1 ns: 425 timepoints and 3 rejected with 10 pF, 669 and 138 with 1 pF). the rings
+# of chip 1 move by 0.007% at most with it in reltol=1e-4 runs, because the buffer's input stage keeps
+# the load off the ring. a high-range period is too short for it
+CLOCK_LOAD = {"low": 10e-12, "high": 0}
 
 
 class ChipError(Exception):
@@ -145,7 +150,7 @@ def control(conditions, timing, high, options):
     return lines + [".endc"]
 
 
-def deck(header, netlist, conditions, timing, high, options=""):
+def deck(header, netlist, conditions, timing, high, options="", load=None):
     lines = ["* rhoprint mismatch chip, all rings, supply and temperature conditions"]
     lines += header
     lines += [f".include {path}" for path in netlist]
@@ -168,7 +173,8 @@ def deck(header, netlist, conditions, timing, high, options=""):
         "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
         "",
     ]
-    load = CLOCK_LOAD["high" if high else "low"]
+    if load is None:
+        load = CLOCK_LOAD["high" if high else "low"]
     if load:
         lines += ["* counter clock loads, plain capacitors that draw no mismatch"]
         lines += [f"cload{ring} ck{ring} 0 {load:g}" for ring in range(RINGS)] + [""]
@@ -273,11 +279,12 @@ def checked_log(folder, code, name="run.log"):
     return log_text
 
 
-def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False, repeat=False):
+def simulate(seed, folder, timing, high, header=None, netlist=None, options=None, keep=False, repeat=False,
+             load=None):
     conditions = CONDITIONS if repeat else MEASURED
     if options is None:
         options = OPTIONS["high" if high else "low"]
-    text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options)
+    text = deck(header or kit_header(seed), netlist or kit_netlist(), conditions, timing, high, options, load)
     code, cpu, marks = run_ngspice(folder, text)
     log_text = checked_log(folder, code)
 
@@ -325,11 +332,13 @@ def main(argv=None):
     top.add_argument("--folder", type=Path, help="run folder (default build/mc/RANGE/chipSEED)")
     top.add_argument("--settle", type=quantity, help="settle time after ring_en, such as 100n")
     top.add_argument("--window", type=quantity, help="measurement window, such as 200n")
-    top.add_argument("--step", type=quantity, help="largest time step, such as 1n (default a fiftieth of the run)")
+    top.add_argument("--step", type=quantity, help="largest time step, such as 1n (default 0.7n in the low range, 0.25n in the high range)")
     top.add_argument("--header", type=Path, help="file of model lines to include instead of the kit's")
     top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
     top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
-                                       "(default xmu=0.495 in the low range, xmu=0.49 in the high range)")
+                                       "(default xmu=0.47 noopiter in the low range, xmu=0.49 in the high range)")
+    top.add_argument("--clock-load", type=quantity, help="extra load on each counter clock, such as 0 "
+                                                        "(default 10p in the low range, none in the high range)")
     top.add_argument("--repeat", action="store_true", help="run nominal again and check that the draw was kept")
     top.add_argument("--keep", action="store_true", help="keep the waveform files")
     args = top.parse_args(argv)
@@ -341,10 +350,12 @@ def main(argv=None):
     netlist = [path.resolve() for path in args.netlist] if args.netlist else None
     if args.seed < 0:
         top.error("seed must be 0 or more")
+    if args.clock_load is not None and args.clock_load < 0:
+        top.error("--clock-load must be 0 or more")
 
     try:
         rows, cpu, drift = simulate(args.seed, folder, timing, args.range == "high", header, netlist,
-                                    args.options, args.keep, args.repeat)
+                                    args.options, args.keep, args.repeat, args.clock_load)
     except ChipError as error:
         print(f"chip.py: chip {args.seed}: {error}", file=sys.stderr)
         return 1

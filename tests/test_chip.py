@@ -175,9 +175,21 @@ def test_deck_loads_every_counter_clock_with_a_plain_capacitor_in_the_low_range(
     text = chip.deck([], [], chip.MEASURED, TIMING, False)
     loads = [line.split() for line in text.splitlines() if line.startswith("cload")]
     assert [fields[1:3] for fields in loads] == [[f"ck{ring}", "0"] for ring in range(chip.RINGS)]
-    assert {float(fields[3]) for fields in loads} == {1e-12}
+    assert {float(fields[3]) for fields in loads} == {10e-12}
     assert [line.split()[0] for line in text.splitlines() if line.lower().startswith("x")] == ["xmacro"]
     assert "cload" not in chip.deck([], [], chip.MEASURED, TIMING, True)
+
+
+def test_clock_load_can_be_set_or_taken_off():
+    unloaded = chip.deck([], [], chip.MEASURED, TIMING, False, load=0)
+    assert "cload" not in unloaded
+    loads = [line.split()[3] for line in chip.deck([], [], chip.MEASURED, TIMING, True, load=2e-12).splitlines()
+             if line.startswith("cload")]
+    assert loads == ["2e-12"] * chip.RINGS
+    with pytest.raises(SystemExit):
+        chip.main(["1", "--clock-load=-1p"])
+    with pytest.raises(SystemExit):
+        chip.main(["1", "--clock-load", "ten"])
 
 
 # conditions run
@@ -223,3 +235,12 @@ def test_simulate_names_the_dead_ring_and_the_time_spent(tmp_path, monkeypatch, 
     monkeypatch.setattr(chip, "run_ngspice", fake_ngspice(frequencies))
     with pytest.raises(ChipError, match=r"condition1.txt, ring 5: .*\(40.0 CPU s over the 5 conditions\)"):
         chip.simulate(1, tmp_path, TIMING, False, repeat=True)
+
+
+def test_low_range_deck_carries_its_step_and_options():
+    text = chip.deck([], [], chip.MEASURED, chip.TIMING["low"], False, chip.OPTIONS["low"])
+    assert "option xmu=0.47 noopiter" in text.splitlines()
+    assert text.count("\ntran 7e-10 4.05e-07\n") == len(chip.MEASURED)
+    high = chip.deck([], [], chip.MEASURED, chip.TIMING["high"], True, chip.OPTIONS["high"])
+    assert "option xmu=0.49" in high.splitlines() and "noopiter" not in high
+    assert high.count("\ntran 2.5e-10 1.05e-07\n") == len(chip.MEASURED)
