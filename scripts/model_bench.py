@@ -8,9 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chip  # noqa: E402
+import model_runs  # noqa: E402
 from measure import RINGS, MeasureError, read_wrdata, response_figures  # noqa: E402
-from model_runs import (PERIOD, ModelError, block_results, block_work, compile_bench, includes, pool_runs,  # noqa: E402
-                        run_model, statistics, typical_header)
+from model_runs import (PERIOD, ModelError, block_results, block_work, compile_bench, pool_runs, run_model,  # noqa: E402
+                        statistics, typical_header)
 
 ROOT = chip.ROOT
 
@@ -19,17 +20,7 @@ CYCLES = {"low": 32, "high": 8}
 
 
 def macro_deck(header, netlist, range_name):
-    text = (ROOT / "benches" / "macro.sp").read_text()
-    kept = []
-    for line in text.splitlines():
-        if line.startswith(".include spice/"):
-            continue
-        if line.startswith(".param range="):
-            line = f".param range={int(range_name == 'high')} cycles={CYCLES[range_name]}"
-        kept.append(line.replace("$ROOT", str(ROOT)))
-    if not any(line.startswith(".param range=") for line in kept):
-        raise ModelError("benches/macro.sp has no '.param range=' line to set")
-    return "\n".join(kept[:1] + [f".include {header}"] + includes(netlist) + kept[1:]) + "\n"
+    return model_runs.macro_deck([f".include {header}"], netlist, range_name, CYCLES[range_name])
 
 
 # runs

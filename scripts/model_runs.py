@@ -150,6 +150,21 @@ def noise_deck(header, netlist, range_name):
     return "\n".join(lines)
 
 
+# the macro bench deck with the netlists of this run, a window of cycles in range_name
+def macro_deck(header, netlist, range_name, cycles):
+    text = (ROOT / "benches" / "macro.sp").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".include spice/"):
+            continue
+        if line.startswith(".param range="):
+            line = f".param range={int(range_name == 'high')} cycles={cycles}"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    if sum(line.startswith(".param range=") for line in lines) != 1:
+        raise ModelError("benches/macro.sp has no single '.param range=' line to set")
+    return "\n".join(lines[:1] + header + includes(netlist) + lines[1:]) + "\n"
+
+
 def ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(chip.spiceinit())

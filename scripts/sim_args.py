@@ -69,36 +69,23 @@ def mismatch_header(corner, seed, models):
     return lines + [f".option seed={seed}", f".temp {settings['temp']:g}", f".param vdd={vdd:g}", f".param vddd={vddd:g}"]
 
 
-def macro_deck(header, netlist, range_name, cycles):
-    spice = ROOT / "spice"
-    includes = [spice / "rp_bias.sp", spice / "rp_mirror.sp", netlist, spice / "rp_analog.sp", spice / "rp_macro.sp"]
-    text = (ROOT / "benches" / "macro.sp").read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith(".include spice/"):
-            continue
-        if line.startswith(".param range="):
-            line = f".param range={int(range_name == 'high')} cycles={cycles}"
-        lines.append(line.replace("$ROOT", str(ROOT)))
-    if sum(line.startswith(".param range=") for line in lines) != 1:
-        raise SimError("benches/macro.sp has no single '.param range=' line to set")
-    return "\n".join(lines[:1] + header + [f".include {path}" for path in includes] + lines[1:]) + "\n"
-
-
 def simulate(range_name, corner, cycles, seed, folder):
     sys.path.insert(0, str(ROOT / "scripts"))
     import chip
+    import model_runs
 
     if not EXTRACTED.is_file():
         raise SimError(f"no {EXTRACTED} (make pex makes it)")
     try:
         models = chip.kit_root() / "libs.tech" / "ngspice" / "models"
-        cells = chip.kit_cells()
         init = chip.spiceinit()
     except chip.ChipError as error:
         raise SimError(str(error))
     header = mismatch_header(corner, seed, models)
-    text = macro_deck(header + [f".include {cells}"], EXTRACTED, range_name, cycles)
+    try:
+        text = model_runs.macro_deck(header, EXTRACTED, range_name, cycles)
+    except (model_runs.ModelError, chip.ChipError) as error:
+        raise SimError(str(error))
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "macro.txt").unlink(missing_ok=True)

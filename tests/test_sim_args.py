@@ -7,6 +7,7 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "sim_args.py"
 sys.path.insert(0, str(SCRIPT.parent))
 
+import model_runs  # noqa: E402
 import sim_args  # noqa: E402
 
 
@@ -82,14 +83,14 @@ def test_corner_without_mismatch_stops(tmp_path):
 
 def test_macro_deck_sets_range_and_cycles(tmp_path):
     netlist = tmp_path / "rp_array.spice"
-    text = sim_args.macro_deck([".option seed=5"], netlist, "high", 17)
+    text = model_runs.macro_deck([".option seed=5"], netlist, "high", 17)
     lines = text.splitlines()
     assert lines[0].startswith("*")
     assert lines[1] == ".option seed=5"
     assert [line for line in lines if line.startswith(".param range=")] == [".param range=1 cycles=17"]
     assert f".include {netlist}" in lines
     assert not any(line.startswith(".include spice/") or "$ROOT" in line for line in lines)
-    assert "range=0 cycles=3" in sim_args.macro_deck([], netlist, "low", 3)
+    assert "range=0 cycles=3" in model_runs.macro_deck([], netlist, "low", 3)
 
 
 def test_simulate_refuses_chip_zero():
