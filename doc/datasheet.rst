@@ -34,7 +34,7 @@ Block diagram
     +------------------------ analog, transistors ---------+   +-------- logic, RTL ----------+
     | rp_bias          rp_mirror          rp_array          |   |                              |
     | beta multiplier  mirror bank   vbn  dummy             |   | rp_counter x17               |
-    | on rppd,  ibias  x1 or x12    ----> ring 0  buf  ro0 -----> buf_1, 2-FF window sync,   |
+    | on rppd,  ibias  x1 or x20    ----> ring 0  buf  ro0 -----> buf_1, 2-FF window sync,   |
     | start-up, -----> stacked       vbp  ring 1  buf  ro1 -----> 12-bit saturating count,   |
     | power-down       diodes       ----> ...               |   | one clock each ring          |
     |                                     ring 16 buf  ro16 ----> (buf_1 on VDDD, transistors) |
@@ -432,10 +432,11 @@ test that fails on any unknown output) reports 0 failures.
 Layout
 ------
 
-Only the ring array is drawn. It is 257.89 um by 8.21 um, with the 17 slices at a pitch of
-13.51 um between a disabled dummy slice at each end, the NMOS and PMOS rows facing each other
+Only the ring array is drawn. It is 242.88 um by 8.10 um, with the 17 slices at a pitch of
+12.72 um between a disabled dummy slice at each end, the NMOS and PMOS rows facing each other
 across the minimum NWell gap, and vbn, vbp, en and both supplies as straight rails along the
-row. It has zero DRC errors in the kit's deck and matches its netlist in LVS (`signoff run
+row. The ring nodes carry no capacitor, and the drawn wiring adds 1.25 fF (n1), 1.04 fF (n2) and
+0.56 fF (n3) to each. It has zero DRC errors in the kit's deck and matches its netlist in LVS (`signoff run
 signoff/rp_array.toml`, CI). Every N+ area outside an NWell lies within 3.84 um of a substrate
 tie (scripts/layout_rules.py, LU.b allows 20 um).
 

@@ -272,7 +272,9 @@ reference (twelve 163u rppd segments). In this order the frequency ratio fell to
 typical corner with the bank ratio of 12, so the bank ratio is 20. The
 extracted middle ring runs at 20.33 MHz and 204.6 MHz (current and ratio benches, typical, every
 ring's ratio 10.05 to 10.07) from 11.97 uA, and the settle bench reads 1.67 us at the slow
-corner.
+corner. The bank units then shrank from 2u by 2u to 1.4u by 1.4u, so that the high range settles
+before counting starts (doc/design_review.rst, D1), and their shorter channel put the ring at
+20.74 MHz and 206.2 MHz from 12.18 uA (current and ratio benches, typical).
 
 High range read slow by the integration
 ---------------------------------------
