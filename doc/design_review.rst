@@ -253,7 +253,7 @@ from the extracted array unless they say otherwise.
        drawn wiring.
      - serious
      - The MIM plates are gone. The starving devices sit next to the ring nodes, the switches
-       next to the rails, the bank ratio is 20 and the reference 125 nA (doc/failures.rst, "Ring
+       next to the rails, the bank ratio is 20 and the reference 120 nA (doc/failures.rst, "Ring
        node load without the MIM" and "Fast mode of a light ring").
      - project rows low_range_frequency and high_range_frequency, current bench at every corner.
    * - B4

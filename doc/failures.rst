@@ -267,7 +267,7 @@ the n1 clamp holds n1 at vdda while en is low. Hand runs of one slice with the r
 mirror (schematic, 138 nA, 0.15u switches, decks not committed) ran at full swing at every corner
 with no node load (36.7 MHz typical, 27.2 MHz slow, 43.6 MHz fast), and mismatch chips 1 to 4
 ran every ring at every condition (chip bench, schematic). The switches are 0.3u wide, which
-loads the ring nodes a little more and put the extracted ring at 20.3 MHz from a 125 nA
+loads the ring nodes a little more and put the extracted ring at 20.3 MHz from a 120 nA
 reference (twelve 163u rppd segments). In this order the frequency ratio fell to 6.9 at the
 typical corner with the bank ratio of 12, so the bank ratio is 20. The
 extracted middle ring runs at 20.33 MHz and 204.6 MHz (current and ratio benches, typical, every

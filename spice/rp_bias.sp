@@ -29,7 +29,7 @@ xndc cascode cascode ngate vss sg13_lv_nmos w=1u l=1u
 xnkc cdrain cascode kdrain vss sg13_lv_nmos w=4u l=1u
 
 * source resistor
-* twelve 163u segments of 1u rppd, about 510 kohm, for 125 nA at 27 C. the kit's weak-inversion
+* twelve 163u segments of 1u rppd, about 510 kohm, for 120 nA at 27 C. the kit's weak-inversion
 * slope puts about 1.14 UT ln(8) on the k source, not UT ln(8), so the value is above UT ln(8) / I.
 xr1 ksource r1 vss rppd w=1u l=163u
 xr2 r1 r2 vss rppd w=1u l=163u
