@@ -118,7 +118,7 @@ def noise_deck(header, netlist, range_name):
         "",
         ".control",
         "* the beta multiplier needs gmin stepping to its operating point",
-        "option itl1=2000 gminsteps=100",
+        "option itl1=2000 gminsteps=100 noopiter",
         "op",
         "let bias_n = v(vbn)",
         "let bias_p = v(vbp)",
