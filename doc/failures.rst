@@ -395,3 +395,17 @@ raises it together with bias_en. The block run then settled later than the macro
 Fix: range_hi rises with the enables in the block runs. A rerun of the block deck had its first
 edge at 437 ns and settled within 0.01% of the macro run, and the model then counted 214 against
 215 (hand evaluation of the model with that run).
+
+Noise operating point hit a singular matrix
+-------------------------------------------
+
+With the final slice, the model bench failed at the typical corner: the operating point of the
+low-range noise run printed "singular matrix: check nodes xbias.r2 and xbias.r4" on its first,
+plain Newton attempt, before gmin stepping failed and source stepping found the point. The
+bench treats that line as an error, so function, model_agreement and the two frequency rows
+had no figure (`make model-check CORNER=typ` in a fresh clone, and the same run in CI). The other
+corners and the high range had not printed it.
+
+Fix: the noise runs set noopiter, so their operating point starts with gmin stepping. The six
+noise decks (three corners, both ranges) then ran clean on the extracted and on the schematic
+array.
