@@ -2,7 +2,7 @@ rhoprint datasheet
 ==================
 
 rhoprint is a ring-oscillator physical unclonable function macro for IHP SG13G2. It returns a
-16-bit device fingerprint for each evaluation from about 13 uA of analog supply current, at
+16-bit device fingerprint for each evaluation from about 12 uA of analog supply current, at
 1.08 V to 1.32 V and 0 C to 70 C. Seventeen current-starved three-stage rings run for a window
 of the 8 MHz bench clock, each ring clocks its own 12-bit saturating counter, and bit i of the
 response is 1 when ring i counted more than ring i+1. The order of neighbouring rings is set by
@@ -153,8 +153,10 @@ on count by setting sel. The next start clears the counters and begins again.
 An evaluation takes cycles + 23 clk cycles from the accepted start edge to done, which is
 34.9 us in the low range (256 cycles) and 6.9 us in the high range (32 cycles). rst_n low in the
 middle of an evaluation drops both enables at once, and the ring_en clamps hold every ring node
-at a rail. A ring that counts to 4095 holds there and raises sat with done. In the high range a
-window above 96 cycles saturates every counter.
+at a rail. A ring that counts to 4095 holds there and raises sat with done. The high range takes
+windows of up to 96 cycles. The fastest high-range ring of mismatch chips 1 to 3 at the fast
+corner ran at 290 MHz (chip bench on the extracted array, outside CI), which counts about 3,480
+in 96 cycles.
 
 Operating conditions
 --------------------
@@ -211,108 +213,155 @@ named. Currents are averages over a window after the rings have settled.
      - Unit
      - Source
    * - VDDA current, low range, 32 cycles after settling
-     - 7.36 (slow)
-     - 12.57
-     - 23.46 (fast)
+     - 6.82 (slow)
+     - 12.18
+     - 26.00 (fast)
      - uA
      - extracted array, CI (current bench)
    * - VDDA current, high range, settled
-     - 63.2 (slow)
-     - 106.2
-     - 176.5 (fast)
+     - 76.7 (slow)
+     - 121.7
+     - 196.3 (fast)
      - uA
      - extracted array, CI (model bench, block run)
    * - VDDD current, low range (17 clock buffers and their pin loads)
-     - 9.0 (slow)
-     - 14.2
-     - 24.2 (fast)
+     - 14.0 (slow)
+     - 23.5
+     - 45.5 (fast)
      - uA
      - extracted array, CI (current bench)
+   * - VDDD current, high range
+     - 124.9 (slow)
+     - 203.8
+     - 319.4 (fast)
+     - uA
+     - extracted array, CI (model bench, block run)
    * - VDDA current in power-down
-     - 0.40 (slow)
-     - 1.71
-     - 45.4 (fast)
+     -
+     -
+     - 52.7 (fast)
      - nA
-     - extracted array, CI at fast, `signoff sim` powerdown bench at slow and typical
+     - extracted array, CI
    * - Enable to every ring within 5% of its final frequency, low range
-     - 0.49 (fast)
-     - 0.77
-     - 1.37 (slow)
+     -
+     -
+     - 1.62 (slow)
      - us
-     - extracted array, CI at slow, `signoff sim` settle bench at typical and fast
+     - extracted array, CI (settle bench)
    * - Enable to the first ring edge, low range
-     - 0.21 (fast)
-     - 0.63
-     - 1.20 (slow)
-     - us
+     - 205 (fast)
+     - 699
+     - 1411 (slow)
+     - ns
      - extracted array, CI (model bench, block runs)
    * - Enable to the first ring edge, high range
-     - 0.21 (fast)
-     - 0.69
-     - 1.25 (slow)
-     - us
+     - 48 (fast)
+     - 312
+     - 918 (slow)
+     - ns
      - extracted array, CI (model bench, block runs)
    * - Reference start-up from enable, to within 5% of its final current
-     - 0.50 (fast)
-     - 0.66
-     - 1.00 (slow)
+     - 0.68 (typ)
+     - 0.68
+     - 1.00 (slow, fast)
      - us
      - schematic, CI (startup bench)
    * - Reference start-up from a supply ramp
-     - 0.21 (fast)
-     - 0.30
-     - 0.41 (slow)
+     - 0.27 (fast)
+     - 0.35
+     - 0.36 (slow)
      - us
      - schematic, CI (startup bench)
    * - Reference current
-     - 134 (slow)
-     - 163
-     - 210 (fast)
+     - 98.6 (slow)
+     - 120.0
+     - 154.9 (fast)
      - nA
      - schematic, CI (startup bench)
    * - Ring frequency, low range (middle ring, nominal chip)
-     - 10.28 (slow)
-     - 13.00
-     - 15.33 (fast)
+     - 16.04 (slow)
+     - 20.74
+     - 25.38 (fast)
      - MHz
      - extracted array, CI (current bench)
    * - Ring frequency, high range (median ring, nominal chip, settled)
-     - 86.47 (slow)
-     - 137.10
-     - 181.56 (fast)
+     - 142.9 (slow)
+     - 207.0
+     - 277.6 (fast)
      - MHz
      - extracted array, CI (model bench, block runs)
    * - High-to-low frequency ratio, every ring
-     - 8.43 (slow)
-     - 10.39 to 10.51
-     - 11.82 (fast)
-     - 
+     - 8.90 (slow)
+     - 9.95 to 9.97
+     - 10.90 (fast)
+     -
      - extracted array, CI (ratio bench)
    * - Period jitter, low range (estimate from .noise)
-     - 168 (fast)
-     - 220
-     - 303 (slow)
+     - 146 (fast)
+     - 198
+     - 273 (slow)
      - ps
      - CI (model bench, noise runs)
    * - Period jitter, high range (estimate from .noise)
-     - 10.6 (fast)
-     - 14.9
-     - 23.0 (slow)
+     - 7.3 (fast)
+     - 10.4
+     - 15.6 (slow)
      - ps
      - CI (model bench, noise runs)
 
-At the typical corner a 256-cycle low-range window counts about 416 edges of each ring and a
-32-cycle high-range window about 548. The jitter is estimated from the drain current noise of
-the starving devices at the ring frequency, taken over the sixth of a period that each device
-slews one edge. It moves a count by well under one count over either window (0.02 to 0.04
-counts, one sigma, over 32 low-range cycles), so the bit errors below come from the supply and
-temperature shifts of the rings and not from noise. ngspice has no periodic noise analysis, and
-these figures are estimates.
+At the typical corner a 256-cycle low-range window counts about 664 edges of each ring and a
+32-cycle high-range window about 828. The noise of a count is estimated from .noise of the
+starving devices on the running bias lines. The period jitter takes their drain current noise at the
+ring frequency over the sixth of a period that each device slews one edge. A bit error compares a
+read with an enrolment made a time tau earlier, and a count passes in full every wander slower than
+its window, so the count difference of a neighbour pair is also integrated from 1/tau up, with the
+devices' own noise (the bias lines' noise moves every ring alike), a 1/f part fitted below a tenth
+of the ring frequency and a white floor. Each ring's fractional frequency noise is taken as a
+twelfth of the sum of one NMOS and one PMOS device's fractional current noise densities for flicker,
+and as half of that sum for white noise, which reaches the ring only while a device conducts.
+
+.. list-table:: Count sigma of a neighbour pair between enrolment and read (estimates from .noise)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Range, corner
+     - Flicker, 1 s
+     - Flicker, 1 day
+     - Flicker, 10 years
+     - White
+   * - low, typical
+     - 1.29
+     - 1.92
+     - 2.27
+     - 0.21
+   * - low, slow
+     - 1.14
+     - 1.69
+     - 2.00
+     - 0.20
+   * - low, fast
+     - 1.38
+     - 2.04
+     - 2.41
+     - 0.21
+   * - high, typical
+     - 0.84
+     - 1.19
+     - 1.38
+     - 0.12
+
+The figures come from the model bench's noise runs in CI. The shifts that set the bit errors are
+larger: between 1.2 V 27 C and 1.08 V 0 C each ring moves by its own amount with a sigma of 0.58%
+(`make mc SEEDS=4`), about 5.4 counts on a neighbour pair in the low-range window. Added in
+quadrature, ten years of flicker noise at the typical corner raise that by about 8%, so the bit
+errors come mainly from the supply and temperature shifts of the rings. ngspice has no periodic
+noise analysis, and these figures are estimates.
 
 The model of the analog part was compared with the whole macro on transistors at each corner over
-32 low-range and 8 high-range cycles on the nominal chip. Every ring's count agreed within 1
-(model bench in CI, extracted array, the limit is 2). On mismatch chip 1 at the typical corner
-every ring agreed within 1 as well (`make model-check CORNER=typ SEED=1`).
+32 low-range and 8 high-range cycles on the nominal chip (model bench in CI, extracted array, the
+limit is 2): the largest difference of a ring's count was 0 and 1 at the typical corner, 0 and 0
+at the slow corner and 1 and 1 at the fast corner (low and high range), and the macro bench's own
+check of those transistor runs found 0 errors.
 
 PUF figures
 -----------
@@ -328,63 +377,48 @@ frequency, averaged over the chips.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 50 20 30
 
    * - Quantity
      - Low range (256 cycles)
-     - High range (32 cycles)
      - Limit
    * - Mean inter-chip fractional Hamming distance, 780 pairs
-     - 0.496
-     - 0.499
+     - 0.500
      - 0.42 to 0.58
    * - Smallest and largest distance of a pair
-     - 0.125, 0.875
-     - 0.125, 0.875
+     - 0.062, 0.875
      -
    * - Bit-error rate at 1.08 V, 0 C
-     - 2.97%
-     - 6.09%
+     - 4.06%
      - at most 8% (stretch 4%)
    * - Bit-error rate at 1.32 V, 0 C
-     - 1.09%
-     - 7.81%
+     - 1.41%
      - at most 8% (stretch 4%)
    * - Bit-error rate at 1.08 V, 70 C
-     - 0.94%
-     - 5.94%
+     - 1.41%
      - at most 8% (stretch 4%)
    * - Bit-error rate at 1.32 V, 70 C
-     - 1.72%
-     - 7.34%
+     - 2.19%
      - at most 8% (stretch 4%)
    * - Unstable bits, of 640
-     - 34 (5.3%)
-     - 100 (15.6%)
+     - 41 (6.4%)
      -
    * - Within-chip spread
-     - 8.27%
-     - 4.31%
+     - 7.66%
      - at least 2%
 
-The low-range figures come from the puf bench in CI, which gave the same figures as `make puf
-SEEDS=40 FIRST=1`, and the high-range figures from `make puf SEEDS=40 FIRST=1 RANGE=high`, outside
-CI (model fed with schematic mismatch frequencies). The rows in the
-limits column bind the low range only, and the high range is given for the production line.
-The bit errors come from the rings' own shifts with supply and temperature. The rings of a chip
-move together by up to 20% at the extremes, but each by its own amount, with a sigma of 0.72% to
-1.37% over the rings of the 40 chips in the low range and 0.76% to 1.44% in the high range, so a
-bit flips only where two neighbours start within about 1% of each other. The high range errs
-about three times as often as the low range because its within-chip spread is about half as
-large (4.31% against 8.27%) while its shifts are not smaller. Its chips are timed over 40 ns,
-65 ns to 105 ns after ring_en with the bias already running, at a 0.25 ns step limit that has not
-been checked against a finer step.
+The figures come from the puf bench in CI (model fed with schematic mismatch frequencies). The
+high range was not rerun on this design, and its figures are not given. The bit errors come from
+the rings' own shifts with supply and temperature. The rings of a chip move together by up to
+13% at the extremes, but each by its own amount, with a sigma of 0.6% to 0.9% over the rings and
+chips (`make mc SEEDS=4`, schematic), so a bit flips only where two neighbours start within about
+1% of each other. The worst extreme is 1.08 V and 0 C, where the reference current is lowest.
 
 .. figure:: puf_low_frequency.png
 
    Each chip's mean ring frequency at the five conditions, and each ring's shift from nominal less
-   its chip's mean shift at each extreme (40 chips, low range, schematic, `make puf SEEDS=40
-   FIRST=1`, drawn by scripts/plots.py).
+   its chip's mean shift at each extreme (40 chips, low range, schematic, the puf bench in CI,
+   drawn by scripts/plots.py).
 
 .. figure:: puf_low_distance.png
 
@@ -454,19 +488,16 @@ Run cost
    * - Run
      - Cost
    * - Whole of `.ci/run` (CI)
-     - 395.2 CPU minutes, 61 minutes of wall time on 8 cores
-   * - Model bench, three corners (CI)
-     - 9,476 s of ngspice analysis time, of which the fast corner 4,211 s
+     - 335.5 CPU minutes, 68 minutes of wall time on 8 cores, against a budget of 190 CPU minutes
+   * - Model bench, high-range macro run of the nominal chip, 8 cycles (CI)
+     - 128,983 to 129,014 timepoints at each corner
+   * - Model bench, high-range block run, 3.2 us (CI)
+     - 64,016 to 64,018 timepoints at each corner
    * - Puf bench, 40 chips (CI)
-     - 129 CPU minutes of chips, 4 CPU minutes of Icarus
-   * - Whole macro, one high-range evaluation of 8 cycles, fast corner
-     - 119,550 timepoints, 2,065 to 2,308 s
+     - 3,699 CPU s of chips (87.7 to 99.0 CPU s a chip), 292 CPU s of Icarus
    * - Flow bench (OpenROAD, one thread)
-     - 239 CPU s
-   * - `make puf SEEDS=40 FIRST=1 RANGE=high`
-     - 110 CPU minutes of chips, 7 CPU minutes of Icarus
-   * - `make model-check CORNER=typ SEED=1`
-     - about 58 CPU minutes
+     - 280 CPU s
+   * - `make mc SEEDS=4 RANGE=low`
+     - 87.7 to 95.1 CPU s a chip over five conditions, 597 timepoints a condition
 
-The CI figures come from a run with about 20 processes on 8 cores, where ngspice's analysis time
-(elapsed) overstates CPU time by up to about half. The README lists every bench.
+The README lists every bench with its timepoints and analysis time in the same CI run.

@@ -6,19 +6,20 @@ its own 12-bit saturating counter, and bit i of the 16-bit response is 1 when ri
 more than ring i+1. Every starving transistor works in weak inversion and is biased from a PTAT
 beta multiplier on rppd, so the threshold mismatch of the starving devices sets the order of the
 rings. Supply and reference current move every ring of a chip together, but not exactly: over
-the supply and temperature extremes each ring moves by its own amount with a sigma of 0.5% to
-0.9%, against a spread of about 8% between neighbours (`make mc SEEDS=4`, schematic, below). The macro runs from
-1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles, 13.0 MHz at the typical
-corner against a target near 20 MHz) serves authentication in the field, and the high range (32
-cycles, 137.1 MHz settled) is read in production test. Both frequencies come from the extracted
-array in CI, from the current bench and the model bench's block runs.
+the supply and temperature extremes each ring moves by its own amount with a sigma of 0.6% to
+0.9%, against a spread of about 7% between neighbours (`make mc SEEDS=4`, schematic, below). The
+macro runs from 1.08 V to 1.32 V and from 0 C to 70 C. The low range (256 cycles) serves
+authentication in the field and the high range (32 cycles) is read in production test. On the
+extracted array at the typical corner the middle ring runs at 20.74 MHz in the low range and
+207.0 MHz in the high range, from 12.18 uA of analog supply current (CI, current and
+model benches).
 
 ```
          VDDA                                                      VDDD
  +------------------------ analog, transistors ---------+   +-------- logic, RTL ----------+
  | rp_bias          rp_mirror          rp_array          |   |                              |
  | beta multiplier  mirror bank   vbn  dummy             |   | rp_counter x17               |
- | on rppd,  ibias  x1 or x12    ----> ring 0  buf  ro0 -----> buf_1, 2-FF window sync,   |
+ | on rppd,  ibias  x1 or x20    ----> ring 0  buf  ro0 -----> buf_1, 2-FF window sync,   |
  | start-up, -----> stacked       vbp  ring 1  buf  ro1 -----> 12-bit saturating count,   |
  | power-down       diodes       ----> ...               |   | one clock each ring          |
  |                                     ring 16 buf  ro16 ----> (buf_1 on VDDD, transistors) |
@@ -31,31 +32,32 @@ array in CI, from the current bench and the model bench's block runs.
 
 ## Results
 
-The figures below come from the schematic (transistors with the kit's computed junction areas)
-or from the extracted ring array, as the Source column says. Once the array is drawn, every bench
-that places rp_array simulates its extracted netlist, with the bias, the mirror and the
-standard cells as schematics. The spread bench and `make mc` place rp_ring themselves and stay
-schematic. The PUF figures come from the real-number model fed with schematic mismatch
-frequencies, and the logic figures from the RTL. Figures name the run that made them: CI is
-`signoff run` in the CI run of .ci/run, and a single bench is
+The figures below come from the schematic (transistors with the kit's computed junction areas),
+from the extracted ring array, or from the real-number model, as the Source column says. Every
+bench that places rp_array simulates its extracted netlist, with the bias, the mirror and the
+standard cells as schematics. The spread bench and the chip bench of `make mc` and `make puf`
+place rp_ring themselves and stay schematic. Figures name the run that made them: CI is
+`signoff run` in the CI run of .ci/run on a fresh clone, and a single bench is
 `signoff sim signoff/rhoprint.toml BENCH --corner CORNER`.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.57 uA | extracted array, CI (current bench) |
-| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.57, 7.36, 23.46 uA (missed at typ and fast) | extracted array, CI |
-| powerdown_current | at most 100 nA | fast | 45.4 nA | extracted array, CI |
-| enable_settle | at most 2 us | slow | 1.37 us | extracted array, CI |
-| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 10.39 to 10.51, 8.43 to 8.44, 11.68 to 11.82 | extracted array, CI |
-| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 7.11% (mean 22.87 MHz, 20.09 to 26.14 MHz) | schematic, CI (spread bench) |
-| startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.66 and 0.30, 1.00 and 0.41, 0.50 and 0.21 us | schematic, CI |
-| function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x4a87 and 0x520c), every count equal to its edge count | extracted array, CI (macro bench) |
-| function (both ranges, 8 cycles) | 0 errors | typ, slow, fast | 0 in each of the 6 runs, every count equal to its edge count (middle ring 12, 10 and 15 counts low, 137, 86 and 181 high) | extracted array, CI |
-| model_agreement (every ring, 32 low-range and 8 high-range cycles, nominal chip) | at most 2 counts | typ, slow, fast | 1, 1 and 1 | model against the extracted array, CI (model bench) |
-| uniqueness (mean inter-chip distance, 780 pairs) | 0.42 to 0.58 | typ | 0.496 (0.125 to 0.875) | model fed with schematic mismatch frequencies, CI (puf bench) |
-| ber (worst extreme, before masking) | at most 8% | typ | 2.97% at 1.08 V 0 C (1.09%, 0.94% and 1.72% at the other three) | model, CI (puf bench) |
-| ber_stretch | at most 4%, stretch | typ | 2.97%, met (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | model, CI |
-| within_chip_spread (the project's own row) | at least 2% | typ | 8.27% | schematic, CI (puf bench) |
+| supply_current (analog, low range, 32 cycles) | at most 20 uA | typ | 12.18 uA | extracted array, CI (current bench) |
+| supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.18, 6.82, 26.00 uA (missed at typ and fast) | extracted array, CI |
+| powerdown_current | at most 100 nA | fast | 52.7 nA | extracted array, CI |
+| enable_settle | at most 2 us | slow | 1.62 us | extracted array, CI |
+| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 9.95 to 9.97, 8.90 to 8.92, 10.89 to 10.90 | extracted array, CI |
+| ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 9.45% (mean 25.87 MHz, 21.04 to 33.96 MHz) | schematic, CI (spread bench) |
+| startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.68 and 0.35, 1.00 and 0.36, 1.00 and 0.27 us | schematic, CI |
+| function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x961e and 0x20d2), every count equal to its edge count | extracted array, CI (macro bench) |
+| function (model bench's macro runs, 32 low-range and 8 high-range cycles) | 0 errors | typ, slow, fast | 0, 0 and 0 | extracted array, CI (model bench) |
+| model_agreement (every ring, 32 low-range and 8 high-range cycles, nominal chip) | at most 2 counts | typ, slow, fast | 1, 0 and 1 (low 0, 0, 1, high 1, 0, 1) | model against the extracted array, CI (model bench) |
+| low_range_frequency (the project's own row, median ring, settled) | 18 to 22 MHz | typ | 20.74 MHz | extracted array, CI (model bench, block run) |
+| high_range_frequency (the project's own row, median ring, settled) | 180 to 220 MHz | typ | 207.0 MHz | extracted array, CI (model bench, block run) |
+| uniqueness (mean inter-chip distance, 780 pairs) | 0.42 to 0.58 | typ | 0.500 (0.062 to 0.875) | model fed with schematic mismatch frequencies, CI (puf bench) |
+| ber (worst extreme, before masking) | at most 8% | typ | 4.06% at 1.08 V 0 C (1.41%, 1.41% and 2.19% at the other three) | model, CI (puf bench) |
+| ber_stretch | at most 4%, stretch | typ | 4.06%, missed (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | model, CI |
+| within_chip_spread (the project's own row) | at least 2% | typ | 7.66% | schematic, CI (puf bench) |
 | logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, CI (logic bench) |
 | logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.117 ns, 0.064 ns, 0 | OpenROAD flow, CI (flow bench) |
 
@@ -63,57 +65,84 @@ Other figures of the same runs, for the datasheet:
 
 | Quantity | typ | slow | fast | Source |
 |---|---|---|---|---|
-| reference current | 163 nA | 134 nA | 210 nA | schematic, CI (startup bench) |
-| middle ring, low range | 13.00 MHz | 10.28 MHz | 15.33 MHz | extracted array, CI (current bench) |
-| VDDD current, low range (17 clock buffers and their pin loads) | 14.2 uA | 9.0 uA | 24.2 uA | extracted array, CI (current bench) |
-| VDDA current, low range, schematic array | 14.4 uA | | | schematic, `signoff sim signoff/rhoprint.toml current --corner typ --schematic` |
-| median ring, high range, settled | 137.10 MHz | 86.47 MHz | 181.56 MHz | extracted array, CI (model bench, block runs) |
-| VDDA current, high range, settled | 106.2 uA | 63.2 uA | 176.5 uA | extracted array, CI (model bench, block runs) |
-| VDDD current, high range | 135.9 uA | 76.5 uA | 212.0 uA | extracted array, CI (model bench, block runs) |
-| period jitter, low and high range (estimate from .noise) | 220 and 14.9 ps | 303 and 23.0 ps | 168 and 10.6 ps | CI (model bench, noise runs) |
+| reference current | 120.0 nA | 98.6 nA | 154.9 nA | schematic, CI (startup bench) |
+| middle ring, low range | 20.74 MHz | 16.04 MHz | 25.38 MHz | extracted array, CI (current bench) |
+| median ring, low range, settled from enable | 20.74 MHz | 16.05 MHz | 25.38 MHz | extracted array, CI (model bench, block runs) |
+| median ring, high range, settled from enable | 207.0 MHz | 142.9 MHz | 277.6 MHz | extracted array, CI (model bench, block runs) |
+| VDDD current, low range (17 clock buffers and their pin loads) | 23.5 uA | 14.0 uA | 45.5 uA | extracted array, CI (current bench) |
+| VDDA current, high range, settled | 121.7 uA | 76.7 uA | 196.3 uA | extracted array, CI (model bench, block runs) |
+| VDDD current, high range | 203.8 uA | 124.9 uA | 319.4 uA | extracted array, CI (model bench, block runs) |
+| enable to first ring edge, low and high range | 699 and 312 ns | 1411 and 918 ns | 205 and 48 ns | extracted array, CI (model bench, block runs) |
+| period jitter, low and high range (estimate from .noise) | 198 and 10.4 ps | 273 and 15.6 ps | 146 and 7.3 ps | CI (model bench, noise runs) |
+| count sigma of a neighbour pair, low range, flicker at 1 s, 1 day, 10 years, and white (estimate) | 1.29, 1.92, 2.27, 0.21 | 1.14, 1.69, 2.00, 0.20 | 1.38, 2.04, 2.41, 0.21 | CI (model bench, noise runs) |
+| the same, high range | 0.84, 1.19, 1.38, 0.12 | 0.66, 0.94, 1.09, 0.11 | 1.00, 1.41, 1.64, 0.13 | CI (model bench, noise runs) |
 
-The low range runs at 13.0 MHz on the extracted array against about 22 MHz on the schematic,
-because the drawn ring nodes carry 1.8 to 2.3 fF of wiring beside their 2.1 fF MIM
-(doc/failures.rst). A 256-cycle window therefore counts about 416 and not 640. This is listed in
-signoff/pending with its attempts.
+The schematic array runs faster than the drawn one. The schematic carries no wire loads, because
+the array is drawn, and each of its ring nodes carries only device capacitance. The drawn slice
+adds 1.25 fF (n1), 1.04 fF (n2) and 0.56 fF (n3) of wiring, so the nominal schematic chip runs
+at 25.61 MHz where the extracted array runs at 20.74 MHz (current bench at the typical
+corner, `--schematic` against CI), and draws 12.67 uA against 12.18 uA. Every slice is drawn
+alike, so to first order the wiring slows every ring of a chip by the same share. The PUF figures
+come from the schematic chips, which have not been compared ring by ring with extracted ones.
 
 `make mc SEEDS=4 RANGE=low` on chips 1 to 4 (schematic):
 
 | Quantity | Figure |
 |---|---|
-| mean ring frequency at nominal | 23.05 MHz |
-| spread across chips, sigma/mean of each ring, mean over rings | 5.88% (1.42% to 9.83%) |
-| within-chip figure, sigma of f(i) - f(i+1) over the mean | 8.18% (7.28% to 9.30%) |
+| mean ring frequency at nominal | 25.20 MHz |
+| spread across chips, sigma/mean of each ring, mean over rings | 5.22% (2.43% to 9.96%) |
+| within-chip figure, sigma of f(i) - f(i+1) over the mean | 6.83% (4.89% to 8.83%) |
 | draw check, repeated nominal run against the first | identical on every chip |
 
 Each ring's shift from nominal, mean and sigma over rings and chips:
 
 | Condition | Mean | Sigma |
 |---|---|---|
-| 1.08 V, 0 C | -1.43% | 0.79% |
-| 1.32 V, 0 C | -12.61% | 0.50% |
-| 1.08 V, 70 C | +19.92% | 0.93% |
-| 1.32 V, 70 C | +3.69% | 0.94% |
+| 1.08 V, 0 C | -6.90% | 0.58% |
+| 1.32 V, 0 C | -7.94% | 0.56% |
+| 1.08 V, 70 C | +13.14% | 0.86% |
+| 1.32 V, 70 C | +8.91% | 0.79% |
 
-The supply and the reference current move every ring of a chip together by up to 20%, but not
-by exactly the same amount: each ring moves by its own amount with a sigma of 0.5% to 0.9%,
-against a within-chip spread of about 8%. That spread of shifts is what flips a bit at an
-extreme.
+The supply and the reference current move every ring of a chip together by up to 13%, but not by
+exactly the same amount: each ring moves by its own amount with a sigma of 0.6% to 0.9%, against
+a within-chip spread of about 7%. That spread of shifts is what flips a bit at an extreme.
 
-`make isolation SEED=1` (schematic, 26.6 CPU minutes) timed every ring of mismatch chip 1 from
-1.0 us to 2.5 us with all 17 running and again alone. The largest difference was 0.085%
-(ring 12), so the rings no longer pull one another through vbn and vbp (before the decoupling it
-was 10.2%, ring 8).
+`make isolation SEED=n` times every ring of chip n of `make mc` from 1.0 us to 2.5 us with all 17
+running and again alone, and checks that every run draws the chip bench's own offsets. It was not
+rerun on the final slice. On the slice with 0.4u switches and the switch next to the ring node,
+chip 2 gave rings up to 0.209% slower with all 17 running than alone (ring 13, schematic). On the
+slice with MIM loads the earlier isolation deck, whose draw was not chip 1 of `make mc`, gave
+0.085% (ring 12), and 10.2% before the bias lines were decoupled.
+
+The ratio bench runs the nominal chip. hl_ratio was also taken with mismatch, from the chip bench
+(scripts/chip.py, both ranges, the window lengthened to 400 ns in the low range) run on the
+extracted array with the kit's mismatch sections of the slow corner (mos_ss_mismatch,
+res_wcs_mismatch, cap_wcs_mismatch) and of the fast corner, at the corner's own supply and
+temperature, on chips 1 to 3 (hand runs outside CI, the probe renamed to the extracted node):
+
+| Corner | Chip | Low range | High range | Ratio, every ring |
+|---|---|---|---|---|
+| slow, 1.08 V, 0 C | 1 | 13.61 to 17.35 MHz | 132.4 to 144.2 MHz | 8.31 to 9.74 |
+| slow, 1.08 V, 0 C | 2 | 15.11 to 17.31 MHz | 139.8 to 149.1 MHz | 8.53 to 9.40 |
+| slow, 1.08 V, 0 C | 3 | 14.78 to 19.09 MHz | 137.5 to 154.2 MHz | 8.08 to 9.44 |
+| fast, 1.32 V, 70 C | 1 | 23.11 to 27.83 MHz | 261.8 to 279.2 MHz | 9.90 to 11.33 |
+| fast, 1.32 V, 70 C | 2 | 23.92 to 27.12 MHz | 272.1 to 283.6 MHz | 10.37 to 11.38 |
+| fast, 1.32 V, 70 C | 3 | 24.12 to 28.97 MHz | 273.5 to 290.3 MHz | 10.02 to 11.45 |
+
+Every ring stays inside the 6 to 14 of hl_ratio. The fastest high-range ring, 290 MHz, counts
+about 3,480 in a 96-cycle window, below the counters' 4,095.
 
 A supply dip of VDDA to 0.6 V for 1 us with bias_en high is below the specified supply. The
-startup bench runs it and reports it without a row (schematic, CI): the reference fell to 6 nA at the slow corner
-and came back within 5% 0.38 us after the supply returned (0.35 us at the fast corner), so an
+startup bench runs it and reports it without a row (schematic, CI): the reference fell to 5.9 nA at the slow corner and came back within 5% 0.37 us after the supply
+returned (12.3 nA and 0.32 us at the typical corner, 111 nA and 0.41 us at the fast corner), so an
 evaluation that overlaps such a dip counts short, and the next one is correct. The crossings of
 process, passives, supply and temperature are in doc/crossings.rst.
 
 ## Use
 
-Two commands serve the project. On a fresh machine they do their own set-up.
+Two commands serve the project. On a fresh machine they do their own set-up: every make target
+installs the Python packages that its scripts import (numpy and gdstk) where they are missing,
+and builds the logic image and the layout that it simulates.
 
 ```
 make sim RANGE=low CORNER=typ CYCLES=32   # whole macro on transistors for one window: 17 counts and the response
@@ -121,34 +150,37 @@ make test                                 # everything that CI runs (.ci/run cal
 ```
 
 RANGE is low or high, CORNER is typ, slow or fast, CYCLES is 1 to 511, and SEED is 0 (the
-nominal chip, the default) or a mismatch chip from 1 to 40. Any other value stops with a message
-before anything is simulated. `make sim` runs the macro bench (benches/macro.sp) through signoff
-and prints each ring's count beside the rising edges of its clock-buffer output inside the
-window, then the response and the number of errors. It fails when a response bit disagrees with
-the counts, or when a ring counted 0 or more than 2 away from its edges. Chip n is the kit's
-mismatch draw with seed n. signoff draws at least two chips in order beside one nominal run, so
-SEED=1 also simulates chip 2 and the nominal chip, and SEED=n simulates chips 1 to n.
+nominal chip, the default) or a mismatch chip from 1 up. Any other value stops with a message
+before anything is simulated. `make sim` runs the macro bench (benches/macro.sp) and prints each
+ring's count beside the rising edges of its clock-buffer output inside the window, then the
+response and the number of errors. It fails when a response bit disagrees with the counts, or
+when a ring counted 0 or more than 2 away from its edges. SEED=0 runs the nominal chip through
+`signoff sim`. SEED=n runs chip n alone: the kit's mismatch sections of the corner with
+`.option seed=n`, on the extracted array of `make pex`. Chip n of `make sim` is a draw of the
+extracted netlist, so it is not the same chip as chip n of `make mc` and `make puf`, which draw
+the schematic array.
 
 Every ring of the nominal chip counts the same, so its response is 0x0000. A mismatch chip gives
-a real fingerprint. `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1` (extracted array, 1,908 CPU s
-for its three runs) printed for chip 1:
+a real fingerprint. `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1` (chip 1
+alone on the extracted array, 58,540 timepoints, 2,164 s of ngspice analysis time beside a CI run
+on the same machine) printed:
 
 | Ring | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Count | 55 | 52 | 49 | 46 | 48 | 50 | 51 | 51 | 49 | 49 | 47 | 50 | 49 | 51 | 51 | 47 | 50 |
-| Edges | 55 | 52 | 49 | 46 | 48 | 50 | 51 | 51 | 49 | 49 | 47 | 50 | 49 | 51 | 51 | 47 | 50 |
-| Bit | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 1 | 0 | 1 | 0 | 0 | 1 | 0 | |
+| Count | 76 | 85 | 83 | 79 | 77 | 74 | 75 | 78 | 86 | 87 | 83 | 77 | 89 | 77 | 83 | 92 | 85 |
+| Edges | 76 | 85 | 83 | 79 | 77 | 74 | 75 | 78 | 86 | 87 | 83 | 77 | 89 | 77 | 83 | 92 | 85 |
+| Bit | 0 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | |
 
-The response was 0x4a87 with 0 errors. Equal counts give a 0 bit (rings 13 and 14), and the
-32-cycle window counts only about 50 at 13 MHz, so neighbours one or two counts apart are common.
-The specified 256-cycle window counts about eight times as many.
+The response was 0x961e with 0 errors. The 32-cycle window counts only about 80 at 20 MHz, so
+neighbours one or two counts apart are common. The specified 256-cycle window counts about eight
+times as many.
 
 Other targets:
 
 | Command | What it does |
 |---|---|
 | `make mc SEEDS=40 RANGE=low` | mismatch chips of the analog part, described below (FIRST= for the first seed, JOBS= for fewer at once, RANGE=high too) |
-| `make isolation SEED=1` | each ring of one mismatch chip with all 17 running against the same ring alone, 18 runs |
+| `make isolation SEED=1` | each ring of chip 1 of `make mc` with all 17 running against the same ring alone, 18 runs |
 | `make layout` | draws the ring array into build/layout/rp_array.gds |
 | `make drc` | the kit's DRC through signoff, then scripts/layout_rules.py (LU.b and wide-metal spacing) |
 | `make lvs` | LVS of the drawn array through signoff |
@@ -160,46 +192,69 @@ Other targets:
 on VDDD), one ngspice process a chip and one chip a core. Chip n takes the kit's mismatch
 sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) with `.option seed=n`, and chip
 0 is the nominal chip. Each chip starts from the bias operating point, raises ring_en at 5 ns and
-times every ring from 205 ns to 405 ns (65 ns to 105 ns in the high range) at 1.2 V and 27 C, at
-1.08 V and 1.32 V at 0 C and 70 C, and at 1.2 V and 27 C again. The repeated run must give the
-same frequencies within 1e-4, which shows that the mismatch draw was kept. The frequencies by
-chip, condition and ring go to build/mc/RANGE/freq.txt, and the command prints the spread across
-chips, the within-chip figure, each chip's CPU time and draw check, and each ring's shift at each
-extreme. It exits non-zero when a chip fails. SETTLE= and WINDOW= change the timing, and the
-window must hold three rising edges of the slowest ring. The high range is timed at a 0.25 ns
-step limit. A lone high-range ring read 1.2% slow at 0.5 ns and 0.07% slow at 0.1 ns against a
-0.02 ns run (doc/failures.rst), and the 0.25 ns setting has not been checked against a finer
-step.
+times every ring from 205 ns to 405 ns (65 ns to 105 ns in the high range) at 1.2 V and 27 C and
+at 1.08 V and 1.32 V at 0 C and 70 C, and `make mc` runs 1.2 V and 27 C again. The repeated run
+must give the same frequencies within 1e-4, which shows that the mismatch draw was kept. The
+frequencies by chip, condition and ring go to build/mc/RANGE/freq.txt, and the command prints
+the spread across chips, the within-chip figure, each chip's CPU time over its five conditions
+and its draw check, and each ring's shift at each extreme. It exits non-zero when a chip fails.
+SETTLE= and WINDOW= change the timing, and the window must hold three rising edges of the
+slowest ring.
 
-`make puf` runs the chip bench of `make mc` on chips FIRST to FIRST+SEEDS-1 into build/puf/RANGE,
-then feeds every chip's frequencies at nominal and at each extreme to the real-number model
-(model/rp_analog_model.sv), which drives the unchanged RTL in Icarus for one evaluation of 256
-cycles (low range) or 32 cycles (high range). Each chip is enrolled at 1.2 V and 27 C in each
-range separately. The model's enable delay, settling and jitter come from block runs of the
-nominal schematic array at 1.2 V and 27 C (scripts/model_bench.py), and each evaluation draws its
-own fixed jitter seed. The command prints each chip's responses, then hd_mean (mean fractional
-Hamming distance over every pair of chips at nominal), ber_max and the bit-error rate at each
-extreme (bits that differ from the chip's enrolment, before masking), unstable_bits (chip bits
-that flip at any extreme) and within_chip_spread. It exits non-zero when any simulation fails.
-The puf bench in CI runs the same command on chips 1 to 40 in the low range.
+The rings are timed on the buffer's middle node, so the counter clocks only load the rings. In
+the low range each counter clock carries 10 pF more than its 40 fF of flip-flop pins, which
+slows the clock buffers' edges from 0.2 ns to tens of ns: those edges, 34 each ring period from
+17 rings out of step, had set most timepoints and caused nearly every rejected step. In a
+reltol=1e-4 run of chip 1 the load moved a ring by 0.007% at most. The low range then runs
+trapezoidal integration with a trace of damping (xmu 0.47) at a 0.7 ns cap, and the high range
+runs xmu 0.49 at 0.25 ns with no added load. The settle of 200 ns is set by the bias lines:
+against a 405 ns to 805 ns window, chip 1 read 0.57% fast from 100 ns to 200 ns after ring_en and
+0.12% fast from 200 ns to 400 ns. Both benches were compared with a tight reference (no clock
+loads, reltol=1e-4 at 0.175 ns) on chips 1 and 2 at every condition, the earlier bench being the
+one with a 1 ns cap and no clock loads:
 
-`make model-check` runs the model bench (scripts/model_bench.py). Block runs of the analog part
-(the reference, the mirror, the array and the counter clock buffers), started with both enables
-low as an evaluation starts, give each ring's settled frequency, the enable delay and the
-settling, and a .noise run of the starving devices on the running bias lines gives the period
-jitter, which is an estimate. The model then runs one evaluation of 32 low-range and one of 8
-high-range cycles beside the whole macro on transistors at the same corner, and the command
-prints both counts of every ring, their difference and count_err, the largest difference. With
+| Condition | Earlier bench, chip 1 | This bench, chip 1 | Earlier bench, chip 2 | This bench, chip 2 |
+|---|---|---|---|---|
+| 1.2 V, 27 C | 0.081%, 0.045% | 0.040%, 0.016% | 0.111%, 0.060% | 0.030%, 0.010% |
+| 1.08 V, 0 C | 0.119%, 0.077% | 0.092%, 0.039% | 0.139%, 0.070% | 0.083%, 0.040% |
+| 1.32 V, 0 C | 0.187%, 0.058% | 0.060%, 0.020% | 0.133%, 0.062% | 0.024%, 0.012% |
+| 1.08 V, 70 C | 0.089%, 0.037% | 0.045%, 0.019% | 0.064%, 0.041% | 0.037%, 0.015% |
+| 1.32 V, 70 C | 0.119%, 0.065% | 0.058%, 0.016% | 0.122%, 0.059% | 0.045%, 0.014% |
+
+Each cell gives the largest and the mean distance of a ring from the reference. The reference
+and both benches give the same responses at nominal and at every extreme (0xd5b4 for chip 1 and
+0x2552 for chip 2). The earlier bench took 159 CPU s a chip over five conditions and this one
+84 CPU s, against a budget of 45, which is listed in signoff/pending. In the high range, ring 8
+of chip 1 read 222.837 MHz at the 0.25 ns cap and 223.062 MHz at 0.0625 ns (-0.10%, every ring
+within 0.18%).
+
+`make puf` runs the chip bench on chips FIRST to FIRST+SEEDS-1 into build/puf/RANGE, with the
+five conditions and no repeat, then feeds every chip's frequencies at nominal and at each extreme
+to the real-number model (model/rp_analog_model.sv), which drives the unchanged RTL in Icarus for
+one evaluation of 256 cycles (low range) or 32 cycles (high range). Each chip is enrolled at
+1.2 V and 27 C in each range separately. The model's enable delay, settling and jitter come from
+block runs of the nominal schematic array at 1.2 V and 27 C (scripts/model_runs.py), and each
+evaluation draws its own fixed jitter seed. The command prints each chip's responses, then
+hd_mean (mean fractional Hamming distance over every pair of chips at nominal), ber_max and the
+bit-error rate at each extreme (bits that differ from the chip's enrolment, before masking),
+unstable_bits (chip bits that flip at any extreme) and within_chip_spread. It exits non-zero when
+any simulation fails. The puf bench in CI runs the same command on chips 1 to 40 in the low
+range.
+
+`make model-check` runs the model bench (scripts/model_bench.py, with the block runs and the
+model's evaluation of scripts/model_runs.py). Block runs of the analog part (the reference, the
+mirror, the array and the counter clock buffers), started with both enables low as an evaluation
+starts, give each ring's settled frequency, the enable delay and the settling. A .noise run of the
+starving devices on the running bias lines gives the period jitter, and a second pair with its
+gates on noiseless copies of the bias voltages gives the devices' own noise, whose flicker and
+white parts are integrated on a neighbour pair's count difference between an enrolment and a read
+a time tau later (scripts/count_noise.py). Both are estimates. The model then runs one evaluation
+of 32 low-range and one of 8 high-range cycles beside the whole macro on transistors at the same
+corner, and the command prints both counts of every ring, their difference and count_err, the
+largest difference, and resp_errors, the macro bench's own check of the transistor run. With
 SEED=0 it runs the nominal chip through `signoff sim` at CORNER on the extracted array, and with
 SEED=n chip n at the typical corner on the extracted array of `make pex`. It exits non-zero when
 any simulation fails.
-
-`make model-check CORNER=typ SEED=1` (extracted array, 58 CPU minutes for its six runs, four side
-by side) gave count_err 1 in both ranges on mismatch chip 1, whose rings run from 11.34 MHz to
-13.54 MHz in the low range and from 125.9 MHz to 138.4 MHz in the high range. The transistors
-gave the response 0x4a87, as `make sim` does for chip 1, and the model 0x42c7: the two bits that
-differ (6 and 11) belong to neighbours within one count of each other, which a count error of 1
-can reverse. The high-range responses were 0x4503 and 0x4103.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under
 PDK_ROOT, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, pytest and gdstk, and
@@ -228,15 +283,16 @@ everything that failed is listed in signoff/pending, which CI prints at the end 
 An evaluation takes one clear cycle, 16 settle cycles, the window, 4 flush cycles, one stop
 cycle (ring_en low while bias_en stays high, so every buffer finishes its edge while biased)
 and one compare cycle. The start edge is taken on the third clk edge after rst_n rises at the
-earliest, and a start held high across reset is not an edge.
+earliest, and a start held high across reset is not an edge. range_hi follows the sampled range
+only while bias_en is high.
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
-| rp_bias | spice/rp_bias.sp | beta multiplier, K = 8, NMOS drain cascodes, twelve rppd segments (about 375 kohm), start-up injector, power-down clamps |
-| rp_mirror | spice/rp_mirror.sp | 2u/2u input diode and bank (6 units, or 72 in the high range), vbn and vbp diodes built as four in series of 24 fingers of the 0.5/0.5 starving device, so they carry six times the ring current, and 1 pF of MIM decoupling on each line |
-| rp_ring | spice/rp_ring.sp | starved NAND and two starved inverters, one starving NMOS and PMOS a stage, 2.1 fF MIM load on each ring node, restoring buffer with a starved first stage and a three-high stacked output inverter, enable clamps |
+| rp_bias | spice/rp_bias.sp | beta multiplier, K = 8, NMOS drain cascodes, twelve rppd segments (about 510 kohm, 120 nA at 27 C), start-up injector, power-down clamps |
+| rp_mirror | spice/rp_mirror.sp | 1.4u/1.4u input diode and bank (6 units, or 120 in the high range), vbn and vbp diodes built as four in series of 24 fingers of the 0.5/0.5 starving device, so they carry six times the ring current, and 1 pF of MIM decoupling on each line |
+| rp_ring | spice/rp_ring.sp | starved NAND and two starved inverters, each stage with its starving NMOS and PMOS next to the ring node and its 0.3/0.13 switches next to the rails, no capacitor on the ring nodes, restoring buffer with a starved first stage and a three-high stacked output inverter, enable clamps |
 | rp_array | spice/rp_array.sp, layout/rp_array.py | 17 slices and a disabled dummy at each end (netlist generated by scripts/gen_netlists.py, layout drawn by layout/rp_array.py) |
 | rp_analog | spice/rp_analog.sp | bias, mirror and array |
 | rp_macro | spice/rp_macro.sp | analog part with the enable drivers and one sg13g2_buf_1 clock buffer on each ro (generated by scripts/gen_netlists.py) |
@@ -244,13 +300,24 @@ earliest, and a start held high across reset is not an edge.
 | model | model/rp_analog_model.sv | real-number model of the analog part as the logic sees it on ro: each ring's settled frequency in each range, enable delay, settling against time and seeded period jitter, read from a parameter file (+analog=FILE) |
 | flow | scripts/flow.py, flow/ | the kit's stock OpenROAD flow scripts on rtl/ at 500 MHz on every ring clock, slow and fast Liberty corners |
 
-The vbn and vbp lines are held stiff because every ring edge kicks them through the starving
-devices' gate-to-drain capacitance. With the lines held by their diodes alone, the rings of a
-mismatch chip pulled one another by up to 10% (schematic, doc/failures.rst). The diodes charge the decoupling at six times the
-ring current at every enable, which keeps enable_settle at 1.21 us at the slow corner (settle
-bench, schematic), against 0.75 us without decoupling.
+Each stage of a ring has its starving devices next to the ring node and its switches next to the
+rails. With the switches next to the node, a ring node as light as the drawn one took the charge
+of its starving node, precharged to the far rail, at every edge, and the rings of mismatch chips
+ran in a fast mode of partial swing whose buffer never toggled, or stopped at mid-rail
+(doc/failures.rst). The ring nodes carry no capacitor: their load is the next stage's gates, the
+starving devices' drains and the drawn wiring. The enable NAND has no PMOS for en, because the
+n1 clamp holds n1 at vdda while en is low. The bank switches 20 times the low-range current into
+the high range, because the ring's frequency grows only about half as fast as its current
+between the ranges, and its units are 1.4u by 1.4u, small enough that the reference charges the
+gates of all 121 units on ibias before counting starts.
 
-The drawn array is 257.89 um by 8.21 um, with the slices at a pitch of 13.51 um, NMOS and PMOS
+The vbn and vbp lines are held stiff because every ring edge kicks them through the starving
+devices' capacitance. With the lines held by their diodes alone, the rings of a mismatch chip
+pulled one another by up to 10% (schematic, doc/failures.rst). The diodes charge the decoupling
+at six times the ring current at every enable, which keeps enable_settle at 1.62 us at the
+slow corner (settle bench, CI).
+
+The drawn array is 242.88 um by 8.10 um, with the slices at a pitch of 12.72 um, NMOS and PMOS
 rows facing each other across the minimum NWell gap, and vbn, vbp, en and both supplies as
 straight rails along the row (doc/rp_array_layout.png, drawn by layout/rp_array_png.py). It has
 zero DRC errors in the kit's deck and matches its netlist in LVS (`signoff run
@@ -258,10 +325,8 @@ signoff/rp_array.toml`). scripts/layout_rules.py measures two of the kit's rules
 independently: every N+ area outside an NWell lies within 3.84 um of a substrate tie (LU.b allows
 20 um), and no wide-metal spacing rule is broken.
 
-The unit starving current is 165 nA at 27 C, below the 220 nA of the first estimate, because
-each stage of this ring conducts through both halves during its slow input edge. A hand run of
-one slice on the schematic (not committed), with an ideal 250 nA reference, ran at 30.7 MHz. The design failures met on the way are in doc/failures.rst, and the design
-review of the plan and of these changes is in doc/design_review.rst.
+The design failures met on the way are in doc/failures.rst, and the design review of the plan
+and of the later changes is in doc/design_review.rst.
 
 ## Benches and CPU cost
 
@@ -269,63 +334,62 @@ Each bench is a plain ngspice deck in benches/, run by signoff with the kit's mo
 corner of its rows. Python post scripts (scripts/measure.py) turn the waveforms of settle, ratio,
 spread and macro into figures. The macro bench compares each ring's count with the rising edges
 of its clock-buffer output (ck0 to ck16, through half of VDDD) inside the window, from the same
-run, and a ring more than 2 counts off, or at 0, adds to macro.resp_errors. The 2 counts cover
-the two-flop window synchroniser in each ring's domain. The spread, ratio and current benches
-start with the bias at its operating point and raise ring_en at 5 ns.
+run, and a ring more than 2 counts off, or at 0, adds to resp_errors. The 2 counts cover the
+two-flop window synchroniser in each ring's domain. The function row takes resp_errors from the
+model bench's macro runs (32 low-range and 8 high-range cycles at every corner), and the macro
+bench itself runs the two mismatch chips of function_typ and `make sim`. The spread, ratio and
+current benches start with the bias at its operating point and raise ring_en at 5 ns.
 
-The ratio bench runs each range from its own operating point, the high range through
-alterparam, and times the high range at a 0.1 ns step limit. At 0.5 ns a lone high-range ring
-read 1.2% slow with trapezoidal integration and 3% slow with gear, against a 0.02 ns run (hand
-runs on the extracted array at the typical corner, doc/failures.rst). The spread
-bench places the reference, the mirror and the middle slice alone, because a stopped slice draws
-only leakage from vbn and vbp. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE
-devices, and the macro bench sets it back to 7 (`set xtrtol=7`), which took about 40% off its
-high-range runs.
+Every run that counts or times ring edges uses a step and method that a run at a quarter of its
+step confirmed within 0.2% on ring 8 at the typical corner (doc/failures.rst, "Step checks on
+the final slice"): trapezoidal integration with a trace of damping at 0.5 ns in the low range and
+at 0.05 ns in the high range for the ratio bench and the block runs, and in the macro bench gear
+at 0.5 ns in the low range (within 0.15%) and trapezoidal at 0.05 ns in the high range.
+Trapezoidal integration at the macro's 0.5 ns low-range cap once rejected a step after the logic
+had run past it, which voids the run, and at 0.05 ns it rejected at most 11 of 129,000 steps at
+any corner. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, and the macro
+bench sets it back to 7 (`set xtrtol=7`). The spread bench places the reference, the mirror and
+the middle slice alone, because a stopped slice draws only leakage from vbn and vbp.
 
-The figures below are ngspice's own timepoints and analysis time of each run in the last CI run
-of .ci/run on 8 cores. That run had about 20 processes at once on the 8 cores, because the puf
-bench runs a chip a core beside signoff's own jobs, so ngspice's analysis time, which is elapsed
-time, overstates the CPU time of the deck and model runs by up to about half. The puf chips are
-timed by their own CPU time. Benches that run the array simulate the extracted netlist.
+The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
+.ci/run on a fresh clone with an empty HOME on 8 cores, which also had up to two other ngspice runs
+of the project beside it for its first 40 minutes. That run had about 20 processes at once on the
+8 cores, because the puf bench runs a chip a core beside signoff's own jobs, so ngspice's analysis
+time, which is elapsed time, overstates the CPU time of the deck and model runs by up to about
+two and a half times. The puf chips are timed by their own CPU time. Benches that run the array
+simulate the extracted netlist.
 
 | Bench | Runs in CI | Timepoints | Analysis time per run | In all |
 |---|---|---|---|---|
-| model, three corners, each with four runs on the extracted array and two .noise runs | 12 | | | 9,476 s |
-| model, high-range macro run of the nominal chip, 8 cycles | 3 | 24,582 to 119,550 | 622 to 2,065 s | 4,181 s |
-| model, high-range block run from both enables, 3.1 us | 3 | 32,018 to 58,472 | 694 to 1,226 s | 2,916 s |
-| model, low-range macro run, 32 cycles | 3 | 26,421 to 34,755 | 571 to 703 s | 1,937 s |
-| model, low-range block run, 2.6 us | 3 | 5,718 to 6,816 | 101 to 217 s | 443 s |
-| puf, 40 mismatch chips of six conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | | 164 to 234 CPU s a chip | 7,718 CPU s of chips, 73 s of block runs, 237 CPU s of Icarus |
-| macro, high range, 8 cycles (function) | 3 | 24,582 to 119,550 | 619 to 2,308 s | 4,588 s |
-| macro, low range, 32 cycles, 2 chips (function_typ) | 2 | 46,462 and 48,053 | 1,234 and 1,265 s | 2,499 s |
-| macro, low range, 8 cycles (function) | 3 | 15,617 to 19,794 | 282 to 469 s | 1,100 s |
-| current | 3 | 10,528 to 12,721 | 145 to 192 s | 504 s |
-| ratio, both ranges in one run | 3 | 9,089 to 11,638 | 124 to 191 s | 487 s |
-| settle | 1 | 10,848 | 137 s | 137 s |
-| spread, one run a seed | 40 | 1,525 to 1,603 | 3 to 4 s | 112 s |
-| powerdown | 1 | 7,764 | 79 s | 79 s |
-| startup | 3 | 4,047 to 4,051 | 10 to 13 s | 33 s |
-| flow, OpenROAD on one thread | 1 | | 239 CPU s | 239 CPU s |
-| logic, four Icarus testbenches | 1 | | about 20 s | about 20 s |
-| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic, about 7 CPU minutes), two logic faults (Icarus) | 6 | | | 522 s of wall time for the four |
-| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | 11,295 | | about 3 minutes of wall time |
+| model, high-range macro run of the nominal chip, 8 cycles | 3 | 128,983 to 129,014 | 2545 to 2787 s | 8,067 s |
+| model, high-range block run from both enables, 3.2 us | 3 | 64,016 to 64,018 | 1953 to 2180 s | 6,272 s |
+| model, low-range macro run, 32 cycles | 3 | 25,425 to 26,690 | 1067 to 1276 s | 3,497 s |
+| model, low-range block run, 2.7 us | 3 | 5,599 to 6,066 | 190 to 279 s | 671 s |
+| macro, low range, 32 cycles, 2 mismatch chips (function_typ) | 2 | 58,540 to 60,558 | 2097 to 2138 s | 4,235 s |
+| current | 3 | 10,214 to 10,261 | 200 to 216 s | 632 s |
+| ratio, both ranges in one run (timepoints of the high range) | 3 | 12,015 | 278 to 371 s | 1,005 s |
+| settle | 1 | 10,215 | 179 s | 179 s |
+| spread, one run a seed | 40 | 1,528 to 1,616 | 3 to 6 s | 179 s |
+| powerdown | 1 | 7,587 | 92 s | 92 s |
+| startup | 3 | 4,048 to 4,051 | 23 to 34 s | 84 s |
+| puf, 40 mismatch chips of five conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | 597 a condition | 87.7 to 99.0 CPU s a chip | 3,699 CPU s of chips, 211 s of block runs, 292 CPU s of Icarus |
+| flow, OpenROAD on one thread | 1 | | 280 CPU s | 280 CPU s |
+| logic, four Icarus testbenches | 1 | | | about 20 s |
+| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic), two logic faults (Icarus) | 6 | | | 661 s of wall time for the four |
+| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | | | about 3 minutes of wall time (its current bench 176 s) |
 
-The whole of `.ci/run` took 395.2 CPU minutes and 61 minutes of wall time on 8 cores, as it
-printed at its end, against a budget of 220 CPU minutes, which is listed in signoff/pending
-(ci_cost). The high-range macro runs at the fast corner, in the function rows and in the model
-bench, are the longest single runs (119,550 timepoints each), and the puf bench's 40 chips
-are the largest single item. On 2 cores the same work needs at least 3.3 hours.
+The whole of `.ci/run` took 335.5 CPU minutes and 68 minutes of wall time on 8 cores, as it printed
+at its end, against a budget of 190 CPU minutes (200 once the rest of the core is drawn) and 105
+minutes on two cores. The budget is missed and is listed in signoff/pending (ci_cost). The
+high-range runs of the model bench at the 0.05 ns cap that the step check needs are the longest
+single runs (129,000 timepoints a macro run), and the puf bench's 40 chips are the largest single
+item after the model bench. A run of `taskset -c 0,1 bash .ci/run` was not made: at 335.5 CPU
+minutes it would need at least 168 minutes on two cores.
 
 Runs outside CI:
 
 | Command | CPU |
 |---|---|
-| `make mc SEEDS=4 RANGE=low`, a chip of six 405 ns conditions | 157 to 186 s a chip (three side by side), 1,450 to 1,800 timepoints and 25 to 35 s a condition |
-| `make mc SEEDS=1 RANGE=high`, six 105 ns conditions | 167 s |
-| `make isolation SEED=1`, 18 runs of 2.5 us | 26.6 CPU minutes, 11.4 minutes on 3 cores |
-| `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, three macro runs | 1,908 s (nominal 419 s, chips 1 and 2 735 s and 754 s, three side by side) |
-| `make sim RANGE=low CORNER=typ CYCLES=32`, nominal chip | 419 s, 29,321 timepoints |
-| `make puf SEEDS=40 FIRST=1`, low range | 132 CPU minutes of chips (166 to 244 s a chip, four at once beside other runs), 73 s of block runs, 236 CPU s of Icarus |
-| `make puf SEEDS=40 FIRST=1 RANGE=high` | 110 CPU minutes of chips (147 to 211 s a chip, four at once), 401 s of block runs, 430 CPU s of Icarus |
-| `make model-check CORNER=typ SEED=1`, six runs, four at once | about 58 CPU minutes (macro runs 872 s low and 1,481 s high, block runs 265 s and 865 s) |
-| `make model-check CORNER=typ`, through `signoff sim` | about 35 minutes of analysis time for the model bench at the typical corner (see the table above) |
+| `make mc SEEDS=4 RANGE=low`, a chip of five 405 ns conditions and the repeat | 87.7 to 95.1 CPU s a chip over the five conditions and about 17 s more for the repeat (three side by side beside other runs), 597 timepoints a condition |
+| `make sim RANGE=low CORNER=typ CYCLES=32 SEED=1`, chip 1 alone | 58,540 timepoints, 2,164 s of ngspice analysis time beside a CI run |
+| chip bench at the slow and fast corners on the extracted array, chips 1 to 3 (hl_ratio with mismatch, below) | 12 runs of five conditions, 112 to 129 CPU s each in the low range and 142 to 199 CPU s in the high range, two side by side beside a CI run |
