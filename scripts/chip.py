@@ -261,6 +261,10 @@ def ring_frequencies(path, vdd, timing):
     return result
 
 
+def verdict(drift):
+    return "kept" if drift <= DRAW_TOLERANCE else "FAILED"
+
+
 def draw_error(first, repeat):
     first, repeat = np.asarray(first, dtype=float), np.asarray(repeat, dtype=float)
     if first.shape != (RINGS,) or repeat.shape != (RINGS,):
@@ -296,7 +300,7 @@ def simulate(seed, folder, timing, high, header=None, netlist=None, options=None
             f = ring_frequencies(path, condition.vdd, timing)
         except ChipError as error:
             spent = sum(entry["cpu_s"] for entry in statistics[:len(MEASURED)])
-            raise ChipError(f"{error} ({spent:.1f} CPU s over the {min(len(conditions), len(MEASURED))} conditions)")
+            raise ChipError(f"{error} ({spent:.1f} CPU s over the {len(MEASURED)} conditions)")
         rows.append((condition, statistics[index], f))
         if not keep:
             path.unlink()
@@ -366,8 +370,7 @@ def main(argv=None):
     if drift is None:
         print(summary)
         return 0
-    verdict = "kept" if drift <= DRAW_TOLERANCE else "FAILED"
-    print(f"{summary}, repeat within {drift:.2e} of the first run, draw {verdict}")
+    print(f"{summary}, repeat within {drift:.2e} of the first run, draw {verdict(drift)}")
     return 0 if drift <= DRAW_TOLERANCE else 1
 
 

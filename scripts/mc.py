@@ -125,10 +125,6 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def verdict(drift):
-    return "kept" if drift <= chip.DRAW_TOLERANCE else "FAILED"
-
-
 def run_chips(seeds, folder, timing, high, jobs, repeat=True):
     results, failures = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -145,7 +141,7 @@ def run_chips(seeds, folder, timing, high, jobs, repeat=True):
             rows, cpu, drift = results[seed]
             line = f"[{done}/{len(seeds)}] chip {seed}: {chip.measured_cpu(rows):.1f} CPU s over {len(chip.MEASURED)} conditions"
             if drift is not None:
-                line += f", {cpu:.1f} s with the repeat, draw check {verdict(drift)}"
+                line += f", {cpu:.1f} s with the repeat, draw check {chip.verdict(drift)}"
             print(line, flush=True)
     return results, failures
 
@@ -197,7 +193,7 @@ def main(argv=None):
             continue
         rows, _, drift = results[seed]
         per_condition = "  ".join(f"{statistics['timepoints']:6.0f} {statistics['cpu_s']:5.1f}" for _, statistics, _ in rows)
-        print(f"{seed:>4}  {chip.measured_cpu(rows):5.1f}  {per_condition}  {verdict(drift)}, {drift:.1e}")
+        print(f"{seed:>4}  {chip.measured_cpu(rows):5.1f}  {per_condition}  {chip.verdict(drift)}, {drift:.1e}")
 
     redrawn = [seed for seed in seeds if seed in results and results[seed][2] > chip.DRAW_TOLERANCE]
     if results:
