@@ -29,10 +29,10 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 ck16 rp_macro
 
 * integration
-* trapezoidal with a trace of damping. a ring read within 0.04% of its 0.125 ns figure at 0.5 ns in
-* the low range and within 0.06% of its 0.0125 ns figure at 0.05 ns in the high range, where 0.1 ns
-* read it 0.25% slow
+* trapezoidal with damping. a ring read within 0.04% of its 0.125 ns figure at 0.5 ns in the low
+* range (xmu 0.49) and within 0.05% of its 0.03 ns figure at 0.12 ns in the high range (xmu 0.45)
 .option method=trap xmu=0.49
+.option klu
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control
@@ -40,7 +40,7 @@ set wr_vecnames
 set wr_singlescale
 
 * low range
-tran 0.2n 1.4u 0 0.5n
+tran 0.2n 0.8u 0 0.5n
 rusage all
 foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let ro$ring = v(xmacro.ro$ring)
@@ -50,7 +50,8 @@ wrdata ratio_low.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13
 * high range
 alterparam hi=1
 reset
-tran 0.025n 0.6u 0 0.05n
+option xmu=0.45
+tran 0.06n 0.35u 0 0.12n
 rusage all
 foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let ro$ring = v(xmacro.ro$ring)

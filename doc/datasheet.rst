@@ -65,7 +65,7 @@ Pins
      - common ground
    * - clk
      - input
-     - 8 MHz bench clock
+     - 8 MHz bench clock through an evaluation, up to 40 MHz outside one
    * - rst_n
      - input
      - asynchronous reset, active low, drops both enables at once
@@ -92,7 +92,7 @@ Pins
      - with done, at least one counter reached 4095
    * - count[11:0]
      - output
-     - frozen count of ring sel, one clk cycle after sel changes
+     - frozen count of ring sel, loaded at the clk edge after sel changes
 
 Operation
 ---------
@@ -101,7 +101,14 @@ The host holds rst_n low at power-up, releases it, and raises start with range a
 The logic takes the start edge on the third clk edge after rst_n rises at the earliest, and a
 start held high across reset is not an edge. The evaluation then runs the steps below, and done
 rises with resp valid. The counts stay frozen through done and idle, and any of them can be read
-on count by setting sel. The next start clears the counters and begins again.
+on count by setting sel, which count follows at the next clk edge. The next start clears the
+counters and begins again.
+
+The evaluation, from the accepted start edge to done, counts cycles of the 8 MHz clock, because the
+settle step, the window and the flush are timed in them. Outside it, for reset, the start edge and
+the readout, clk may run at up to 40 MHz, and an input may change up to 20 ns after a clk edge.
+The logic is timed for that (flow/rp_logic.sdc). Reading all 17 counts then takes 0.43 us instead
+of 2.1 us.
 
 .. list-table:: Evaluation sequence
    :header-rows: 1
@@ -180,10 +187,15 @@ Operating conditions
      - 27
      - 70
      - C
-   * - clk frequency
+   * - clk frequency, evaluation
      -
      - 8
      -
+     - MHz
+   * - clk frequency, reset, start and readout
+     -
+     -
+     - 40
      - MHz
    * - Low-range window
      -
@@ -433,7 +445,7 @@ Logic
 
 The logic is synthesised from rtl/ on sg13g2_stdcell by the kit's stock OpenROAD flow scripts
 (scripts/flow.py with flow/config.mk and flow/rp_logic.sdc). Every ring clock is constrained at
-500 MHz and clk at 8 MHz, and each clock-domain crossing has a bounded exception with its reason
+500 MHz and clk at 40 MHz, and each clock-domain crossing has a bounded exception with its reason
 in the SDC. The routed design is timed at the slow and the fast Liberty corners with a 5% derate.
 
 .. list-table::

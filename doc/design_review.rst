@@ -325,3 +325,53 @@ come from those replica runs, which are not committed.
        mismatch chip is not run at the slow corner. The smaller units of D1 raise the bank's
        mismatch from about 6% to about 9% a chip (hand estimate), which takes some of this margin.
      - settle bench.
+
+Review of the readout clock and the high-range step
+---------------------------------------------------
+
+Two changes made to cut the run time of the whole-macro runs were reviewed from the specification,
+the plan and a description of the changes, by reading and hand calculation only. The first lets
+clk run at 40 MHz outside an evaluation (reset, the start edge and the readout of count), with the
+logic timed at 25 ns, so that the whole-macro runs read the 17 counts in about 0.5 us instead of
+2.1 us. The evaluation itself still runs on the 8 MHz clock. The second moves every high-range run
+from trapezoidal integration with xmu 0.49 at 0.05 ns to xmu 0.45 at 0.12 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The count register loads counts[sel] at the clk edge after sel changes, and the post script
+       reads each ring in the middle of its sel stretch. If sel first stepped 20 ns after the done
+       edge, with the first readout edge at 75 ns, rings 1 and 2 would both read ring 0's count,
+       and a run that stopped before the edge that loads ring 16 would read ring 15's count for it.
+     - moderate
+     - None needed in the testbench as built, which the description did not give in full. sel
+       first steps 20 ns after the first readout edge (95 ns after done), the readout clock has no
+       pulse limit, and the run stops 20 ns after the edge that loads ring 16, so every ring is
+       read 7.5 ns after its load.
+     - macro bench (every count against its ring's clock-buffer edges), model bench runs at the
+       typical corner in both ranges, where every count equalled its edges.
+   * - K2
+     - The testbench changes sel 20 ns after a clk edge and start 12.5 ns after one, while the SDC
+       took inputs as arriving at most 5 ns after an edge. A zero-delay simulation of the RTL cannot
+       show the difference.
+     - minor
+     - Every input is constrained as arriving up to 20 ns after a clk edge, and the flow closes
+       with it. The datasheet says that count follows sel at the next clk edge.
+     - flow bench (setup and hold slack at the slow and fast Liberty).
+   * - K3
+     - xmu 0.45 at 0.12 ns meets the quarter-step check at the typical corner because the damping
+       reads a ring fast and the trapezoidal rule reads it slow, and a fit of the two errors
+       predicted that at the fast corner (278 MHz) the same check would read about 0.33% apart.
+     - minor
+     - The check was run at the fast corner on ring 8: 277.1214 MHz at 0.12 ns against
+       276.9936 MHz at 0.03 ns (+0.046%), inside 0.2%. The model's block runs and the macro runs
+       share the step, so model_agreement shares the error. The datasheet's saturation margin at
+       96 high-range cycles comes from the chip bench, which keeps xmu 0.49 at 0.25 ns.
+     - doc/failures.rst (step checks), model bench at every corner.

@@ -9,7 +9,7 @@ export VERILOG_FILES = $(addprefix $(RTL_FILES)/, \
 export SDC_FILE = $(FLOW_FILES)/rp_logic.sdc
 export PROJECT_SDC = $(SDC_FILE)
 
-# synthesis targets the ring counters, not the 125 ns clk
+# synthesis targets the ring counters, not the 25 ns clk
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 
 # four-high stacks are too slow at the slow corner for the 2 ns counters, so

@@ -1,5 +1,6 @@
 # clocks
-create_clock -name clk -period 125 [get_ports clk]
+# clk is 8 MHz through an evaluation and may run at 40 MHz for reset, start and readout
+create_clock -name clk -period 25 [get_ports clk]
 for {set ring 0} {$ring < 17} {incr ring} {
   create_clock -name ro$ring -period 2 [get_ports "ro\[$ring\]"]
 }
@@ -19,9 +20,10 @@ set_timing_derate -late -net_delay 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set inputs [get_ports {rst_n start range cycles[*] sel[*]}]
-set_input_delay {*}$outside -max 25 $inputs
+# an input may change up to 20 ns after a clk edge at 40 MHz, as the testbench drives sel
+set_input_delay {*}$outside -max 20 $inputs
 set_input_delay {*}$outside -min 0 $inputs
-set_output_delay {*}$outside -max 25 [all_outputs]
+set_output_delay {*}$outside -max 5 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # window is one clk-domain flop resynchronised by two flops in every ring domain.
@@ -32,13 +34,13 @@ set_false_path -hold -from [get_clocks clk] -to [get_pins *window_meta*/D]
 
 # rst_n is asynchronous to every clock. reset_chain resynchronises its release
 # for the clk domain, and the rings are stopped while it is released. the bound
-# is its 25 ns outside delay and 10 ns inside.
-set_max_delay -ignore_clock_latency 35 -from [get_ports rst_n]
+# is its 20 ns outside delay and 10 ns inside.
+set_max_delay -ignore_clock_latency 30 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # clear is an asynchronous clear of the ring-domain flops. it is released while
 # window is low, so no ring flop changes on the release. the bound keeps it far
-# inside the 125 ns clear step.
+# inside the clear step.
 set ring_resets [get_pins *counter.*/RESET_B]
 set_max_delay -ignore_clock_latency 10 -from [get_clocks clk] -to $ring_resets
 set_false_path -hold -from [get_clocks clk] -to $ring_resets
