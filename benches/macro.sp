@@ -111,11 +111,13 @@ vfrom window_from 0 {t_from}
 vto window_to 0 {t_to}
 
 * integration
-* trtol back at its default of 7, which ngspice lowers to 1 for any circuit with xspice devices.
 * the low range runs gear at 0.5 ns, where a ring read within 0.15% of its 0.125 ns figure, because
 * trapezoidal integration at that cap once rejected a step after the logic had run past it (time
 * reversal in the icarus shim), which voids the run. the high range runs trapezoidal with damping
-* (xmu 0.45) at 0.12 ns, within 0.05% of its 0.03 ns figure, where gear read 0.24% slow at 0.05 ns
+* (xmu 0.45) at 0.12 ns, within 0.02% of its 0.03 ns figure, where gear read 0.24% slow at 0.05 ns.
+* the cap sets the accuracy in both ranges, so trtol goes to 20, where ngspice would take 1 for a
+* circuit with xspice devices. at 7 the truncation check rejected 16,532 of 54,857 steps of a
+* low-range mismatch chip over 32 cycles and 16,458 of 73,068 of the fast corner's high range
 .option method=gear
 .option klu
 .param step_cap={range > 0.5 ? 0.12n : 0.5n}
@@ -132,7 +134,8 @@ vto window_to 0 {t_to}
 .tran {step_cap/2} {t_stop} {t_from - 20n} {step_cap}
 
 .control
-set xtrtol=7
+set xtrtol=20
+option trtol=20
 if high_range > 0.5
   option method=trap xmu=0.45
 end

@@ -30,7 +30,8 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 
 * integration
 * trapezoidal with damping. a ring read within 0.04% of its 0.125 ns figure at 0.5 ns in the low
-* range (xmu 0.49) and within 0.05% of its 0.03 ns figure at 0.12 ns in the high range (xmu 0.45)
+* range (xmu 0.49) and within 0.02% of its 0.03 ns figure at 0.12 ns in the high range (xmu 0.45,
+* trtol 20, because the cap and not the truncation check sets the steps there)
 .option method=trap xmu=0.49
 .option klu
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
@@ -50,7 +51,7 @@ wrdata ratio_low.txt ro0 ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13
 * high range
 alterparam hi=1
 reset
-option xmu=0.45
+option xmu=0.45 trtol=20
 tran 0.06n 0.35u 0 0.12n
 rusage all
 foreach ring 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16

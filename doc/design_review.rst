@@ -334,7 +334,8 @@ the plan and a description of the changes, by reading and hand calculation only.
 clk run at 40 MHz outside an evaluation (reset, the start edge and the readout of count), with the
 logic timed at 25 ns, so that the whole-macro runs read the 17 counts in about 0.5 us instead of
 2.1 us. The evaluation itself still runs on the 8 MHz clock. The second moves every high-range run
-from trapezoidal integration with xmu 0.49 at 0.05 ns to xmu 0.45 at 0.12 ns.
+from trapezoidal integration with xmu 0.49 at 0.05 ns to xmu 0.45 at 0.12 ns (trtol 20 was added
+after the review).
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +371,9 @@ from trapezoidal integration with xmu 0.49 at 0.05 ns to xmu 0.45 at 0.12 ns.
        reads a ring fast and the trapezoidal rule reads it slow, and a fit of the two errors
        predicted that at the fast corner (278 MHz) the same check would read about 0.33% apart.
      - minor
-     - The check was run at the fast corner on ring 8: 277.1214 MHz at 0.12 ns against
-       276.9936 MHz at 0.03 ns (+0.046%), inside 0.2%. The model's block runs and the macro runs
+     - The check was run at the fast corner on ring 8: 276.5461 MHz at 0.12 ns against
+       276.9936 MHz at 0.03 ns (-0.162%), inside 0.2%, with trtol at 20 as the benches run it
+       (+0.046% with trtol at 7). The model's block runs and the macro runs
        share the step, so model_agreement shares the error. The datasheet's saturation margin at
        96 high-range cycles comes from the chip bench, which keeps xmu 0.49 at 0.25 ns.
      - doc/failures.rst (step checks), model bench at every corner.

@@ -352,6 +352,11 @@ high range from 0.2 us to 0.6 us.
      - 20.2953 MHz
      - 20.3249 MHz
      - -0.146%
+     - none (earlier runs)
+   * - low, gear, trtol 20, 0.5 ns
+     - 20.6981 MHz
+     - 20.7349 MHz
+     - -0.178%
      - macro bench
    * - high, trapezoidal, xmu 0.49, 0.05 ns
      - 205.0067 MHz
@@ -372,34 +377,48 @@ high range from 0.2 us to 0.6 us.
      - 206.9667 MHz
      - 207.0635 MHz
      - -0.047%
+     - none
+   * - high, trapezoidal, xmu 0.45, trtol 20, 0.12 ns
+     - 207.0298 MHz
+     - 207.0635 MHz
+     - -0.016%
      - macro and ratio benches, block runs
-   * - high, trapezoidal, xmu 0.45, 0.12 ns, fast corner
-     - 277.1214 MHz
+   * - the same at the fast corner
+     - 276.5461 MHz
      - 276.9936 MHz
-     - +0.046%
-     - the same, at the fast corner
+     - -0.162%
+     - the same
 
-The last two rows were run later on the extracted array as it stands (the high range at 0.05 ns
-and 0.1 ns was not rerun on it). The damping of xmu 0.45 reads a ring fast in proportion to the
-step, and the trapezoidal rule reads it slow in proportion to the square of the step, so at
-0.12 ns the two nearly cancel. Against the xmu 0.49 run at 0.02 ns the 0.12 ns run reads 0.06%
-fast and its own quarter-step run 0.11% fast. Because the two errors scale differently with the
-ring frequency, the check was repeated at the fast corner (1.32 V, 70 C), where the ring runs at
-277 MHz, and there the 0.12 ns run reads 0.14% fast against 276.7314 MHz with xmu 0.49 at
-0.02 ns. Other trials on the same deck missed: xmu 0.40
-at 0.12 ns read 208.2321 MHz (0.67% fast), plain trapezoidal integration at 0.1 ns 206.0923 MHz
-(0.36% slow), gear of order 3 at 0.1 ns 205.0748 MHz (0.86% slow), and xmu 0.49 with no step cap
-and trtol 1 took 11,421 timepoints where the 0.08 ns cap took 7,935, and read 205.5821 MHz
-(0.61% slow), all against the xmu 0.49 run at 0.02 ns.
+The rows with trtol and those at 0.08 ns and 0.12 ns were run later on the extracted array as it
+stands, and the other rows were not rerun on it. On it gear at 0.5 ns with trtol at 7 read
+20.7046 MHz, 0.147% below the trtol 20 run at 0.125 ns.
+
+The high range moved from 0.05 ns to 0.12 ns to cut its run time. The damping of xmu 0.45 reads a
+ring fast in proportion to the step, and the trapezoidal rule reads it slow in proportion to the
+square of the step, so at 0.12 ns the two nearly cancel. Against the xmu 0.49 run at 0.02 ns the
+0.12 ns run reads 0.09% fast and its own quarter-step run 0.11% fast. Because the two errors scale
+differently with the ring frequency, the check was repeated at the fast corner (1.32 V, 70 C), where
+the ring runs at 277 MHz. There the 0.12 ns run reads 0.07% slow against 276.7314 MHz with xmu 0.49
+at 0.02 ns.
+
+Where the cap sets the steps, trtol only decides how many are thrown away. Raised from 7 to 20 it
+took 5,015 timepoints with none rejected on the typical high-range deck, against 5,841 with 418
+rejected, and read the ring 0.03% higher. At a quarter step both read the same. With trtol at 7 the
+fast corner's 0.12 ns run read 277.1214 MHz, 0.05% above its quarter step.
+
+Other trials on the same deck missed, all against the xmu 0.49 run at 0.02 ns: xmu 0.40 at 0.12 ns
+read 208.2321 MHz (0.67% fast), plain trapezoidal integration at 0.1 ns 206.0923 MHz (0.36% slow),
+and gear of order 3 at 0.1 ns 205.0748 MHz (0.86% slow). xmu 0.49 with no step cap and trtol at 1
+took 11,421 timepoints where the 0.08 ns cap took 7,935, and read 205.5821 MHz (0.61% slow).
 
 On the slice with 0.4u switches the same check read gear at 0.1 ns 0.50% slow and at 0.05 ns 0.24%
 slow against a quarter of its step, and plain trapezoidal integration at 0.1 ns 0.37% fast. The
 chip bench's own checks are in the README.
 
-At the 0.12 ns cap the whole-macro run of the high range rejected 3,626 of 45,210 steps at the
-typical corner and 16,458 of 73,068 at the fast corner, and the logic never ran past a rejected
-step (`signoff sim` runs of the macro bench, 8 cycles). At 0.05 ns it had rejected at most 11 of 129,000, which was the reason for
-choosing trapezoidal integration there instead of gear.
+At the 0.12 ns cap with trtol at 7 the whole-macro run of the high range rejected 3,626 of 45,210
+steps at the typical corner and 16,458 of 73,068 at the fast corner (`signoff sim` runs of the
+macro bench, 8 cycles). At 0.05 ns it had rejected at most 11 of 129,000. A step rejected after the
+logic has moved on voids the run, and none was.
 
 Clock buffers made the integrator reject steps
 ----------------------------------------------

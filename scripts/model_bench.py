@@ -81,7 +81,8 @@ def run(folder, header, netlist, vdd, seed, jobs, ranges=("low", "high")):
         lines.append(f"  response: model 0x{model_resp:04x}, transistors 0x{macro_resp:04x}, "
                      f"{checked['bit_errors']} bits against the counts, {checked['ring_errors']} rings against their edges")
         run_figures = statistics(logs["macro", name])
-        lines.append(f"  macro run: {run_figures['timepoints']:.0f} timepoints, {run_figures['cpu_s']:.1f} s")
+        lines.append(f"  macro run: {run_figures['timepoints']:.0f} timepoints, {run_figures['analysis_s']:.1f} s of "
+                     f"analysis, {run_figures['cpu_s']:.1f} CPU s")
     return lines, errors, figures
 
 

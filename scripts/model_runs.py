@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -26,7 +27,7 @@ ENABLE = 100e-9
 # the high-range run lasts to the end of the macro's window, because at the slow corner its rings
 # still rise by about 0.9% from 1.9 us to 3.0 us after enable
 BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9, "method": "trap xmu=0.49"},
-         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.12e-9, "method": "trap xmu=0.45"}}
+         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.12e-9, "method": "trap xmu=0.45 trtol=20"}}
 
 BIN = 100e-9
 PROBE = "xmacro.ro{ring}"
@@ -171,21 +172,28 @@ def ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(chip.spiceinit())
     (folder / f"{name}.sp").write_text(text)
+    # ngspice's analysis time is elapsed time, so the run's own CPU time goes into its log
     with open(folder / f"{name}.log", "w") as log:
         try:
-            process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except OSError as error:
             raise ModelError(f"cannot start ngspice ({error})")
+        _, status, usage = os.wait4(process.pid, 0)
+        log.write(f"CPU time of ngspice (seconds) = {usage.ru_utime + usage.ru_stime:.2f}\n")
     try:
-        return chip.checked_log(folder, process.returncode, f"{name}.log")
+        return chip.checked_log(folder, os.waitstatus_to_exitcode(status), f"{name}.log")
     except chip.ChipError as error:
         raise ModelError(f"{name}: {error}")
 
 
+RUN_FIGURES = {"timepoints": "Transient timepoints", "analysis_s": "Total analysis time \\(seconds\\)",
+               "cpu_s": "CPU time of ngspice \\(seconds\\)"}
+
+
 def statistics(log_text):
     found = {}
-    for key, label in (("timepoints", "Transient timepoints"), ("cpu_s", "Total analysis time \\(seconds\\)")):
+    for key, label in RUN_FIGURES.items():
         match = re.search(rf"^{label} = (\S+)$", log_text, flags=re.MULTILINE)
         found[key] = float(match.group(1)) if match else float("nan")
     return found
@@ -338,7 +346,8 @@ def block_results(folder, logs, vdd, name):
     counts, fits, _, _ = count_noise_figures(folder / name, logs["noise", name], middle, window)
     lines += count_lines(counts, fits, name, window)
     figures = statistics(logs["block", name])
-    lines.append(f"  block run: {figures['timepoints']:.0f} timepoints, {figures['cpu_s']:.1f} s")
+    lines.append(f"  block run: {figures['timepoints']:.0f} timepoints, {figures['analysis_s']:.1f} s of analysis, "
+                 f"{figures['cpu_s']:.1f} CPU s")
     values = {"f_median_mhz": middle / 1e6, "delay_ns": delay * 1e9, "jitter_ps": jitter_s * 1e12}
     values.update({f"{key.split('_')[0]}_count_sigma_{key.split('_')[1]}": value for key, value in counts.items()})
     for key in ("ivdda_ua", "ivddd_ua"):

@@ -183,7 +183,7 @@ def test_block_deck_method_and_step_cap_per_range(tmp_path):
     low = model_runs.block_deck(header, netlist, "low").splitlines()
     high = model_runs.block_deck(header, netlist, "high").splitlines()
     assert ".option method=trap xmu=0.49 klu" in low
-    assert ".option method=trap xmu=0.45 klu" in high
+    assert ".option method=trap xmu=0.45 trtol=20 klu" in high
     assert not any(line.startswith(".option method=gear") for line in low + high)
     low_tran = [line.split() for line in low if line.startswith("tran ")]
     high_tran = [line.split() for line in high if line.startswith("tran ")]
@@ -208,3 +208,20 @@ def test_block_deck_raises_range_with_the_enables(tmp_path):
         range_source = next(line for line in lines if line.startswith("vrange "))
         assert enable.split("pwl(")[1].split()[:4] == range_source.split("pwl(")[1].split()[:4]
         assert range_source.endswith(f"{level})")
+
+
+def test_statistics_read_timepoints_analysis_and_cpu_time():
+    log = ("Transient timepoints = 1234\nTotal analysis time (seconds) = 56.5\n"
+           "CPU time of ngspice (seconds) = 40.25\n")
+    assert model_runs.statistics(log) == {"timepoints": 1234, "analysis_s": 56.5, "cpu_s": 40.25}
+    missing = model_runs.statistics("Transient timepoints = 10\n")
+    assert missing["timepoints"] == 10 and math.isnan(missing["cpu_s"])
+
+
+def test_ngspice_run_logs_its_cpu_time(tmp_path):
+    text = "\n".join(["* cpu time check", "v1 a 0 pulse(0 1 1n 1n 1n 4n 10n)", "r1 a 0 1k",
+                      ".control", "tran 0.1n 2u", "rusage all", ".endc", ".end", ""])
+    log = model_runs.ngspice(tmp_path, "check", text)
+    figures = model_runs.statistics(log)
+    assert figures["timepoints"] > 1000
+    assert 0 <= figures["cpu_s"] < 60

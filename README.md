@@ -269,7 +269,7 @@ everything that failed is listed in signoff/pending, which CI prints at the end 
 | VDDA | supply | analog supply, 1.08 V to 1.32 V |
 | VDDD | supply | logic supply, same level as VDDA |
 | VSS | ground | common ground |
-| clk | input | 8 MHz bench clock |
+| clk | input | 8 MHz bench clock through an evaluation, up to 40 MHz for reset, start and readout |
 | rst_n | input | asynchronous reset, active low, drops both enables at once |
 | start | input | a rising edge sampled on clk starts one evaluation, and is ignored while busy |
 | range | input | 0 low range, 1 high range, sampled at start |
@@ -278,13 +278,16 @@ everything that failed is listed in signoff/pending, which CI prints at the end 
 | resp[15:0] | output | response, valid while done is high |
 | done | output | high from the end of an evaluation until the next start |
 | sat | output | with done, at least one counter reached 4095 |
-| count[11:0] | output | frozen count of ring sel, one clk cycle after sel changes |
+| count[11:0] | output | frozen count of ring sel, loaded at the clk edge after sel changes |
 
 An evaluation takes one clear cycle, 16 settle cycles, the window, 4 flush cycles, one stop
 cycle (ring_en low while bias_en stays high, so every buffer finishes its edge while biased)
 and one compare cycle. The start edge is taken on the third clk edge after rst_n rises at the
 earliest, and a start held high across reset is not an edge. range_hi follows the sampled range
-only while bias_en is high.
+only while bias_en is high. The evaluation, from the accepted start edge to done, counts cycles of
+the 8 MHz clock. Outside it clk may run at up to 40 MHz, and the logic is timed for that with
+every input arriving up to 20 ns after a clk edge (flow/rp_logic.sdc). The macro bench takes reset,
+start and the readout at 40 MHz, which reads the 17 counts in 0.43 us instead of 2.1 us.
 
 ## Design
 
