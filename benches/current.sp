@@ -26,7 +26,6 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 
 * trapezoidal with a trace of damping, a third less cpu than gear and within 0.2% of its current
 .option method=trap xmu=0.49
-.option klu
 .save i(vdda) i(vddd) v(ck8)
 
 .control

@@ -119,7 +119,6 @@ vto window_to 0 {t_to}
 * circuit with xspice devices. at 7 the truncation check rejected 16,532 of 54,857 steps of a
 * low-range mismatch chip over 32 cycles and 16,458 of 73,068 of the fast corner's high range
 .option method=gear
-.option klu
 .param step_cap={range > 0.5 ? 0.12n : 0.5n}
 .csparam high_range={range}
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)

@@ -33,7 +33,6 @@ xmacro vdda vddd 0 bias_d ring_d range_hi_d
 * range (xmu 0.49) and within 0.02% of its 0.03 ns figure at 0.12 ns in the high range (xmu 0.45,
 * trtol 20, because the cap and not the truncation check sets the steps there)
 .option method=trap xmu=0.49
-.option klu
 .save v(xmacro.ro0) v(xmacro.ro1) v(xmacro.ro2) v(xmacro.ro3) v(xmacro.ro4) v(xmacro.ro5) v(xmacro.ro6) v(xmacro.ro7) v(xmacro.ro8) v(xmacro.ro9) v(xmacro.ro10) v(xmacro.ro11) v(xmacro.ro12) v(xmacro.ro13) v(xmacro.ro14) v(xmacro.ro15) v(xmacro.ro16)
 
 .control

@@ -450,27 +450,24 @@ in the SDC. The routed design is timed at the slow and the fast Liberty corners 
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 50 25 25
 
    * - Figure
-     - Slow Liberty
-     - Fast Liberty
+     - Worst of slow and fast Liberty
      - Limit
    * - Setup slack
-     - 0.117 ns
-     - 1.247 ns
+     - SETUP ns
      - at least 0
    * - Hold slack
-     - 0.155 ns
-     - 0.064 ns
+     - HOLD ns
      - at least 0
    * - Route violations
      - 0
-     -
      - 0
 
-The worst of each row comes from the flow bench in CI, and the split by corner from a separate OpenSTA run on the same routed design and its
-extracted parasitics, outside CI. The worst setup paths lie inside the ring counters at the slow
+The figures come from the flow bench in CI. With clk at 125 ns a separate OpenSTA run on the
+routed design had split them by corner (setup slack 0.117 ns slow and 1.247 ns fast, hold slack
+0.155 ns slow and 0.064 ns fast), and that split was not rerun with clk at 25 ns. The worst setup paths lie inside the ring counters at the slow
 corner. No path joins two ring domains. The logic bench (Icarus testbenches around the model
 in both ranges, a saturating ring, a start while busy, a reset in mid-evaluation, and a reset
 test that fails on any unknown output) reports 0 failures.

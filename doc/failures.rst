@@ -459,3 +459,17 @@ corners and the high range had not printed it.
 Fix: the noise runs set noopiter, so their operating point starts with gmin stepping. The six
 noise decks (three corners, both ranges) then ran clean on the extracted and on the schematic
 array.
+
+KLU stopped a chip and a high-range run
+---------------------------------------
+
+KLU factored the matrices of the chip bench in half the time of the default sparse solver and gave
+the same frequencies on chips 1 to 4, so it was put into every transient deck. In the next CI run
+chips 10 and 23 of the puf bench stopped at their operating point with a singular matrix at a
+noise node inside a beta multiplier device, and the model bench's high-range macro run at the
+slow corner stopped 1.15 us into the run with 'timestep too small' at the VDDD source. The same
+macro run with the default solver finished with every count equal to its edges (`signoff sim`,
+slow corner, 8 cycles). Factor and solve time is less than a tenth of a run, because device
+evaluation takes most of it.
+
+Fix: every deck uses the default solver again.

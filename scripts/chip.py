@@ -79,9 +79,7 @@ TIMING = {
 # 70 C and 0.7 ns was 0.036% off
 # the operating point goes straight to gmin stepping. its plain Newton iterations failed in every
 # condition of chips 1 and 2 and cost about 100 iterations a condition
-# KLU factored and solved the low-range matrices of chips 1 to 4 in 3.2 s to 4.1 s a chip, against
-# 7.4 s to 9.9 s with Sparse, and gave the same frequencies to six digits
-OPTIONS = {"low": "xmu=0.47 noopiter klu", "high": "xmu=0.49"}
+OPTIONS = {"low": "xmu=0.47 noopiter", "high": "xmu=0.49"}
 
 
 # each counter clock gets this much more load at the top level in the low range. the clock buffers then
@@ -345,7 +343,7 @@ def main(argv=None):
     top.add_argument("--header", type=Path, help="file of model lines to include instead of the kit's")
     top.add_argument("--netlist", type=Path, action="append", help="netlist to include instead of spice/ and the kit's cells")
     top.add_argument("--options", help="ngspice options for every condition, such as reltol=1e-4 "
-                                       "(default xmu=0.47 noopiter klu in the low range, xmu=0.49 in the high range)")
+                                       "(default xmu=0.47 noopiter in the low range, xmu=0.49 in the high range)")
     top.add_argument("--clock-load", type=quantity, help="extra load on each counter clock, such as 0 "
                                                         "(default 10p in the low range, none in the high range)")
     top.add_argument("--repeat", action="store_true", help="run nominal again and check that the draw was kept")

@@ -66,7 +66,7 @@ def block_deck(header, netlist, range_name):
         "xmacro vdda vddd 0 enable enable range_hi_d",
         "+ " + " ".join(f"ck{ring}" for ring in range(RINGS)) + " rp_macro",
         "",
-        f".option method={block['method']} klu",
+        f".option method={block['method']}",
         ".save i(vdda) i(vddd) " + " ".join(f"v({PROBE.format(ring=ring)})" for ring in range(RINGS)),
         "",
         ".control",

@@ -239,7 +239,7 @@ def test_simulate_names_the_dead_ring_and_the_time_spent(tmp_path, monkeypatch, 
 
 def test_low_range_deck_carries_its_step_and_options():
     text = chip.deck([], [], chip.MEASURED, chip.TIMING["low"], False, chip.OPTIONS["low"])
-    assert "option xmu=0.47 noopiter klu" in text.splitlines()
+    assert "option xmu=0.47 noopiter" in text.splitlines()
     assert text.count("\ntran 7e-10 4.05e-07\n") == len(chip.MEASURED)
     high = chip.deck([], [], chip.MEASURED, chip.TIMING["high"], True, chip.OPTIONS["high"])
     assert "option xmu=0.49" in high.splitlines() and "noopiter" not in high

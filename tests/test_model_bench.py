@@ -182,8 +182,8 @@ def test_block_deck_method_and_step_cap_per_range(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     low = model_runs.block_deck(header, netlist, "low").splitlines()
     high = model_runs.block_deck(header, netlist, "high").splitlines()
-    assert ".option method=trap xmu=0.49 klu" in low
-    assert ".option method=trap xmu=0.45 trtol=20 klu" in high
+    assert ".option method=trap xmu=0.49" in low
+    assert ".option method=trap xmu=0.45 trtol=20" in high
     assert not any(line.startswith(".option method=gear") for line in low + high)
     low_tran = [line.split() for line in low if line.startswith("tran ")]
     high_tran = [line.split() for line in high if line.startswith("tran ")]

@@ -345,14 +345,16 @@ current benches start with the bias at its operating point and raise ring_en at 
 
 Every run that counts or times ring edges uses a step and method that a run at a quarter of its
 step confirmed within 0.2% on ring 8 at the typical corner (doc/failures.rst, "Step checks on
-the final slice"): trapezoidal integration with a trace of damping at 0.5 ns in the low range and
-at 0.05 ns in the high range for the ratio bench and the block runs, and in the macro bench gear
-at 0.5 ns in the low range (within 0.15%) and trapezoidal at 0.05 ns in the high range.
-Trapezoidal integration at the macro's 0.5 ns low-range cap once rejected a step after the logic
-had run past it, which voids the run, and at 0.05 ns it rejected at most 11 of 129,000 steps at
-any corner. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, and the macro
-bench sets it back to 7 (`set xtrtol=7`). The spread bench places the reference, the mirror and
-the middle slice alone, because a stopped slice draws only leakage from vbn and vbp.
+the final slice"): in the low range trapezoidal integration with a trace of damping (xmu 0.49) at
+0.5 ns for the ratio and current benches and the block runs, and gear at 0.5 ns in the macro bench
+(within 0.18%), and in the high range trapezoidal integration with damping (xmu 0.45) at 0.12 ns
+everywhere (within 0.02%, and within 0.17% at the fast corner). Trapezoidal integration at the
+macro's 0.5 ns low-range cap once rejected a step after the logic had run past it, which voids the
+run. Where the cap sets the steps, the truncation check only throws steps away, so the macro bench
+and the high-range runs set trtol to 20. ngspice would take 1 in any circuit with XSPICE devices
+(`set xtrtol`), and at 7 a low-range mismatch chip rejected 16,532 of 54,857 steps. The spread
+bench places the reference, the mirror and the middle slice alone,
+because a stopped slice draws only leakage from vbn and vbp.
 
 The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
 .ci/run on a fresh clone with an empty HOME on 8 cores, which also had up to two other ngspice runs
