@@ -10,33 +10,26 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 .param range=0 cycles=32
-.param period=125n fast=25n
+.param period=125n
 
 * sequence
-* the evaluation runs on the 8 MHz clock, and reset, start and the readout on a 40 MHz clock,
-* which the logic is timed for, because a 2 us readout at the high range's step cap costs a third
-* of the run. clk rises at 12.5 ns and every fast period after. rst_n rises after the first edge, so
-* reset is also taken on a clock edge, and start rises ahead of the third edge after it (87.5 ns),
-* the earliest edge that the sequencer takes. the 8 MHz clock takes over from the next edge, so the
-* clear step is one full period, and the readout clock starts three fast periods after done.
-.param t_accept=87.5n
+* clk rises at 62.5 ns and every period after. rst_n rises after the first clk edge, so reset is
+* also taken on a clock edge, and start rises ahead of the third edge after it (437.5 ns), the
+* earliest edge that the sequencer takes.
+.param t_accept=437.5n
 .param t_done={t_accept + (max(cycles, 1) + 23)*period}
-.param t_read={t_done + 3*fast}
-.param t_sel={t_read + 0.8*fast}
-.param t_stop={t_sel + 16*fast}
+.param t_sel={t_done + 100n}
+.param t_stop={t_sel + 16*period}
 
 * counting window, from the mid-rise of the clk edge that raises window to the one that drops it
 .param t_from={t_accept + 17*period + 0.5n}
 .param t_to={t_from + max(cycles, 1)*period}
 
 * bench inputs
-* every logic input comes from a source with 1 ns edges through 1 kohm into 5 fF. the three
-* clock sources are in series and never high together
-vidle clk_src clk_eval pulse(0 {vddd} {fast/2} 1n 1n {fast/2 - 1n} {fast} 4)
-vclock clk_eval clk_read pulse(0 {vddd} {t_accept + period} 1n 1n {period/2 - 1n} {period} {max(cycles, 1) + 23})
-vread clk_read 0 pulse(0 {vddd} {t_read} 1n 1n {fast/2 - 1n} {fast})
-vreset rst_src 0 pwl(0 0 20n 0 21n {vddd})
-vstart start_src 0 pwl(0 0 75n 0 76n {vddd} 150n {vddd} 151n 0)
+* every logic input comes from a source with 1 ns edges through 1 kohm into 5 fF
+vclock clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n {period})
+vreset rst_src 0 pwl(0 0 100n 0 101n {vddd})
+vstart start_src 0 pwl(0 0 375n 0 376n {vddd} 625n {vddd} 626n 0)
 vrange range_src 0 {range*vddd}
 rclock clk_src clk_a 1k
 rreset rst_src rst_a 1k
@@ -59,13 +52,13 @@ vcycles7 cycles7 0 {vddd*(floor(cycles/128) - 2*floor(cycles/256))}
 vcycles8 cycles8 0 {vddd*(floor(cycles/256) - 2*floor(cycles/512))}
 
 * readout select
-* sel counts up one ring every fast cycle once done is high. each step lands 0.8 of a fast period
-* after a clk edge, so count is loaded 5 ns later and holds for the rest of the step.
-vsel0 sel0_src 0 pulse(0 {vddd} {t_sel} 1n 1n {fast - 1n} {2*fast})
-vsel1 sel1_src 0 pulse(0 {vddd} {t_sel + fast} 1n 1n {2*fast - 1n} {4*fast})
-vsel2 sel2_src 0 pulse(0 {vddd} {t_sel + 3*fast} 1n 1n {4*fast - 1n} {8*fast})
-vsel3 sel3_src 0 pulse(0 {vddd} {t_sel + 7*fast} 1n 1n {8*fast - 1n} {16*fast})
-vsel4 sel4_src 0 pulse(0 {vddd} {t_sel + 15*fast} 1n 1n {16*fast - 1n} {32*fast})
+* sel counts up one ring every clk cycle once done is high. each step lands 100 ns after a clk edge,
+* so count is loaded 25 ns later and holds for the rest of the step.
+vsel0 sel0_src 0 pulse(0 {vddd} {t_sel} 1n 1n {period - 1n} {2*period})
+vsel1 sel1_src 0 pulse(0 {vddd} {t_sel + period} 1n 1n {2*period - 1n} {4*period})
+vsel2 sel2_src 0 pulse(0 {vddd} {t_sel + 3*period} 1n 1n {4*period - 1n} {8*period})
+vsel3 sel3_src 0 pulse(0 {vddd} {t_sel + 7*period} 1n 1n {8*period - 1n} {16*period})
+vsel4 sel4_src 0 pulse(0 {vddd} {t_sel + 15*period} 1n 1n {16*period - 1n} {32*period})
 rsel0 sel0_src sel0 1k
 rsel1 sel1_src sel1 1k
 rsel2 sel2_src sel2 1k
@@ -111,15 +104,14 @@ vfrom window_from 0 {t_from}
 vto window_to 0 {t_to}
 
 * integration
+* trtol back at its default of 7, which ngspice lowers to 1 for any circuit with xspice devices.
 * the low range runs gear at 0.5 ns, where a ring read within 0.15% of its 0.125 ns figure, because
 * trapezoidal integration at that cap once rejected a step after the logic had run past it (time
-* reversal in the icarus shim), which voids the run. the high range runs trapezoidal with damping
-* (xmu 0.45) at 0.12 ns, within 0.02% of its 0.03 ns figure, where gear read 0.24% slow at 0.05 ns.
-* the cap sets the accuracy in both ranges, so trtol goes to 20, where ngspice would take 1 for a
-* circuit with xspice devices. at 7 the truncation check rejected 16,532 of 54,857 steps of a
-* low-range mismatch chip over 32 cycles and 16,458 of 73,068 of the fast corner's high range
+* reversal in the icarus shim), which voids the run. the high range runs trapezoidal with a trace
+* of damping at 0.05 ns, within 0.06% of its 0.0125 ns figure, where gear read 0.24% slow. at that
+* cap at most 11 steps of 129,000 were rejected at any corner, none after the logic had moved on
 .option method=gear
-.param step_cap={range > 0.5 ? 0.12n : 0.5n}
+.param step_cap={range > 0.5 ? 0.05n : 0.5n}
 .csparam high_range={range}
 .save v(vddd) v(done) v(sat) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
@@ -133,10 +125,9 @@ vto window_to 0 {t_to}
 .tran {step_cap/2} {t_stop} {t_from - 20n} {step_cap}
 
 .control
-set xtrtol=20
-option trtol=20
+set xtrtol=7
 if high_range > 0.5
-  option method=trap xmu=0.45
+  option method=trap xmu=0.49
 end
 run
 rusage all

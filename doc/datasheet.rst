@@ -108,7 +108,7 @@ The evaluation, from the accepted start edge to done, counts cycles of the 8 MHz
 settle step, the window and the flush are timed in them. Outside it, for reset, the start edge and
 the readout, clk may run at up to 40 MHz, and an input may change up to 20 ns after a clk edge.
 The logic is timed for that (flow/rp_logic.sdc). Reading all 17 counts then takes 0.43 us instead
-of 2.1 us.
+of 2.1 us, although the testbenches keep clk at 8 MHz throughout.
 
 .. list-table:: Evaluation sequence
    :header-rows: 1
@@ -303,8 +303,8 @@ named. Currents are averages over a window after the rings have settled.
      - MHz
      - extracted array, CI (model bench, block runs)
    * - High-to-low frequency ratio, every ring
-     - 8.90 (slow)
-     - 9.95 to 9.97
+     - 8.95 (slow)
+     - 9.98 to 9.99
      - 10.90 (fast)
      -
      - extracted array, CI (ratio bench)
@@ -456,10 +456,10 @@ in the SDC. The routed design is timed at the slow and the fast Liberty corners 
      - Worst of slow and fast Liberty
      - Limit
    * - Setup slack
-     - SETUP ns
+     - 0.079 ns
      - at least 0
    * - Hold slack
-     - HOLD ns
+     - 0.065 ns
      - at least 0
    * - Route violations
      - 0
@@ -503,10 +503,10 @@ Run cost
    * - Model bench, high-range block run, 3.2 us (CI)
      - 64,016 to 64,018 timepoints at each corner
    * - Puf bench, 40 chips (CI)
-     - 3,699 CPU s of chips (87.7 to 99.0 CPU s a chip), 292 CPU s of Icarus
-   * - Flow bench (OpenROAD, one thread)
-     - 280 CPU s
+     - 87.7 to 99.0 CPU s a chip (131.5 to 163.6 in the last CI run, beside 15 to 20 other processes)
+   * - Flow bench (OpenROAD, one thread, CI)
+     - 446 CPU s
    * - `make mc SEEDS=4 RANGE=low`
-     - 87.7 to 95.1 CPU s a chip over five conditions, 597 timepoints a condition
+     - 87.7 to 95.1 CPU s a chip over five conditions, 597 timepoints a condition (earlier run)
 
-The README lists every bench with its timepoints and analysis time in the same CI run.
+The README lists every bench with its timepoints and analysis time in the CI runs.

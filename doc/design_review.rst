@@ -357,7 +357,8 @@ after the review).
        pulse limit, and the run stops 20 ns after the edge that loads ring 16, so every ring is
        read 7.5 ns after its load.
      - macro bench (every count against its ring's clock-buffer edges), model bench runs at the
-       typical corner in both ranges, where every count equalled its edges.
+       typical corner in both ranges, where every count equalled its edges. The testbench change
+       was later withdrawn because mismatch chips stopped on a rejected step (doc/failures.rst).
    * - K2
      - The testbench changes sel 20 ns after a clk edge and start 12.5 ns after one, while the SDC
        took inputs as arriving at most 5 ns after an edge. A zero-delay simulation of the RTL cannot

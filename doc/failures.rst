@@ -352,17 +352,17 @@ high range from 0.2 us to 0.6 us.
      - 20.2953 MHz
      - 20.3249 MHz
      - -0.146%
-     - none (earlier runs)
+     - macro bench
    * - low, gear, trtol 20, 0.5 ns
      - 20.6981 MHz
      - 20.7349 MHz
      - -0.178%
-     - macro bench
+     - none
    * - high, trapezoidal, xmu 0.49, 0.05 ns
      - 205.0067 MHz
      - 205.1105 MHz
      - -0.051%
-     - none (earlier runs)
+     - macro bench, block runs
    * - high, trapezoidal, xmu 0.49, 0.1 ns
      - 204.5928 MHz
      - 205.1053 MHz
@@ -382,18 +382,19 @@ high range from 0.2 us to 0.6 us.
      - 207.0298 MHz
      - 207.0635 MHz
      - -0.016%
-     - macro and ratio benches, block runs
+     - ratio bench
    * - the same at the fast corner
      - 276.5461 MHz
      - 276.9936 MHz
      - -0.162%
-     - the same
+     - ratio bench
 
 The rows with trtol and those at 0.08 ns and 0.12 ns were run later on the extracted array as it
 stands, and the other rows were not rerun on it. On it gear at 0.5 ns with trtol at 7 read
 20.7046 MHz, 0.147% below the trtol 20 run at 0.125 ns.
 
-The high range moved from 0.05 ns to 0.12 ns to cut its run time. The damping of xmu 0.45 reads a
+The high range moved from 0.05 ns to 0.12 ns to cut its run time, and it stays there in the ratio
+bench. The damping of xmu 0.45 reads a
 ring fast in proportion to the step, and the trapezoidal rule reads it slow in proportion to the
 square of the step, so at 0.12 ns the two nearly cancel. Against the xmu 0.49 run at 0.02 ns the
 0.12 ns run reads 0.09% fast and its own quarter-step run 0.11% fast. Because the two errors scale
@@ -473,3 +474,37 @@ slow corner, 8 cycles). Factor and solve time is less than a tenth of a run, bec
 evaluation takes most of it.
 
 Fix: every deck uses the default solver again.
+
+Low-range macro run past a rejected step again
+----------------------------------------------
+
+With trtol at 20 in both ranges of the macro bench, mismatch chip 1 of function_typ took 29,548
+timepoints for 32 low-range cycles where trtol at 7 took 54,857, with the same counts and response
+(0x961e). In the next CI run chip 2 printed 'time reversal' from the Icarus shim at 6.71 us, a
+step rejected after the logic had moved on, and the run was void. In the low range of a mismatch
+chip the seventeen rings' edges, and not the 0.5 ns cap, set most steps (54,857 timepoints in
+about 7 us against 14,000 from the cap), so the truncation check still decides there.
+
+The low range then went back to trtol at 7, and chip 1 of the same two chips, run alone with
+`signoff sim`, printed 'time reversal' at 6.713 us, the stop edge where ring_en falls, with the
+readout clock and timing described below.
+
+Fix: see the entry below.
+
+Readout clock and coarse high-range step withdrawn
+--------------------------------------------------
+
+To cut the run time of the whole-macro runs, the macro bench took reset, start and the readout on a
+40 MHz clock (the 17 counts read in 0.43 us instead of 2.1 us) and the high range at 0.12 ns with
+xmu 0.45 and trtol 20, with the model's block runs at the same step. The nominal chip passed at
+every corner in both ranges, with model_agreement at 1, 0 and 1 counts. The two mismatch chips of
+function_typ, whose low-range runs keep gear at 0.5 ns, then stopped on 'time reversal' from the
+Icarus shim at the stop edge, one in a CI run with trtol 20 and the other alone with trtol 7,
+where the decks of the earlier timing had passed both chips in CI. A rejected step after the logic
+has moved on depends on where the steps fall, so a deck that has not passed both chips is not
+trusted.
+
+Fix: the macro bench and the block runs went back to the 8 MHz clock throughout and the high range
+at 0.05 ns with xmu 0.49, the decks that passed CI. The logic stays timed for 40 MHz outside an
+evaluation, and the ratio bench keeps 0.12 ns with xmu 0.45 and trtol 20. A rejected step that the
+logic cannot take back remains the hazard of every faster setting of the macro bench.

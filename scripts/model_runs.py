@@ -23,11 +23,11 @@ ENABLE = 100e-9
 # block runs start with both enables low, as an evaluation does, and end with the window. each ring's
 # settled frequency is its mean over the last part, and the settling is the rings' mean frequency
 # against time over that, in bins
-# both ranges run as the ratio bench does, trapezoidal with damping, at 0.5 ns and 0.12 ns.
-# the high-range run lasts to the end of the macro's window, because at the slow corner its rings
-# still rise by about 0.9% from 1.9 us to 3.0 us after enable
+# both ranges run trapezoidal with a trace of damping at 0.5 ns and 0.05 ns, the steps of the macro
+# bench's high range. the high-range run lasts to the end of the macro's window, because at the slow
+# corner its rings still rise by about 0.9% from 1.9 us to 3.0 us after enable
 BLOCK = {"low": {"stop": ENABLE + 2.6e-6, "final": 0.6e-6, "step": 0.5e-9, "method": "trap xmu=0.49"},
-         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.12e-9, "method": "trap xmu=0.45 trtol=20"}}
+         "high": {"stop": ENABLE + 3.1e-6, "final": 0.5e-6, "step": 0.05e-9, "method": "trap xmu=0.49"}}
 
 BIN = 100e-9
 PROBE = "xmacro.ro{ring}"

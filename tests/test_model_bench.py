@@ -183,13 +183,13 @@ def test_block_deck_method_and_step_cap_per_range(tmp_path):
     low = model_runs.block_deck(header, netlist, "low").splitlines()
     high = model_runs.block_deck(header, netlist, "high").splitlines()
     assert ".option method=trap xmu=0.49" in low
-    assert ".option method=trap xmu=0.45 trtol=20" in high
+    assert ".option method=trap xmu=0.49" in high
     assert not any(line.startswith(".option method=gear") for line in low + high)
     low_tran = [line.split() for line in low if line.startswith("tran ")]
     high_tran = [line.split() for line in high if line.startswith("tran ")]
     assert len(low_tran) == 1 and len(high_tran) == 1
     assert float(low_tran[0][4]) == pytest.approx(0.5e-9)
-    assert float(high_tran[0][4]) == pytest.approx(0.12e-9)
+    assert float(high_tran[0][4]) == pytest.approx(0.05e-9)
     assert float(high_tran[0][2]) == pytest.approx(model_runs.ENABLE + 3.1e-6)
 
 

@@ -37,8 +37,15 @@ from the extracted ring array, or from the real-number model, as the Source colu
 bench that places rp_array simulates its extracted netlist, with the bias, the mirror and the
 standard cells as schematics. The spread bench and the chip bench of `make mc` and `make puf`
 place rp_ring themselves and stay schematic. Figures name the run that made them: CI is
-`signoff run` in the CI run of .ci/run on a fresh clone, and a single bench is
-`signoff sim signoff/rhoprint.toml BENCH --corner CORNER`.
+`signoff run` in a run of .ci/run on a fresh clone with an empty HOME on 8 cores, and a single
+bench is `signoff sim signoff/rhoprint.toml BENCH --corner CORNER`. Two CI runs stand behind the
+table. The model and macro benches' figures (function_typ, function, model_agreement and both
+frequency rows) and the planted faults come from the CI run that printed 335.5 CPU minutes, whose
+macro and model decks are in use again. The hl_ratio and logic slack figures come from the last CI
+run, which ran a 40 MHz readout clock and a 0.12 ns high-range step in the macro and model benches
+(Benches and CPU cost). That run passed every other row with the same figures as the first, failed
+function_typ on a rejected step and stopped there. rp_array's configuration passed alone on the
+final code (`signoff run signoff/rp_array.toml`).
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -46,7 +53,7 @@ place rp_ring themselves and stay schematic. Figures name the run that made them
 | supply_current_stretch | at most 10 uA, stretch | typ, slow, fast | 12.18, 6.82, 26.00 uA (missed at typ and fast) | extracted array, CI |
 | powerdown_current | at most 100 nA | fast | 52.7 nA | extracted array, CI |
 | enable_settle | at most 2 us | slow | 1.62 us | extracted array, CI |
-| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 9.95 to 9.97, 8.90 to 8.92, 10.89 to 10.90 | extracted array, CI |
+| hl_ratio (every ring) | 6 to 14 | typ, slow, fast | 9.98 to 9.99, 8.95 to 8.96, 10.89 to 10.90 | extracted array, CI |
 | ring_spread (middle ring, 40 seeds) | sigma/mean at least 2% | typ | 9.45% (mean 25.87 MHz, 21.04 to 33.96 MHz) | schematic, CI (spread bench) |
 | startup (enable, supply ramp) | at most 2 us | typ, slow, fast | 0.68 and 0.35, 1.00 and 0.36, 1.00 and 0.27 us | schematic, CI |
 | function_typ (2 mismatch chips, 32 cycles) | 0 errors | typ | 0 and 0 (responses 0x961e and 0x20d2), every count equal to its edge count | extracted array, CI (macro bench) |
@@ -59,7 +66,7 @@ place rp_ring themselves and stay schematic. Figures name the run that made them
 | ber_stretch | at most 4%, stretch | typ | 4.06%, missed (not measured at slow and fast, where the puf bench stops because its chips are drawn at typical process) | model, CI |
 | within_chip_spread (the project's own row) | at least 2% | typ | 7.66% | schematic, CI (puf bench) |
 | logic_bench (Icarus testbenches of the RTL around the real-number model) | 0 failures | typ | 0 | RTL, CI (logic bench) |
-| logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.117 ns, 0.064 ns, 0 | OpenROAD flow, CI (flow bench) |
+| logic_setup_slack, logic_hold_slack, logic_route (500 MHz ring clocks, slow and fast Liberty, 5% derate, routed) | at least 0 ns, at least 0 ns, 0 | typ | 0.079 ns, 0.065 ns, 0 | OpenROAD flow, CI (flow bench) |
 
 Other figures of the same runs, for the datasheet:
 
@@ -286,8 +293,8 @@ and one compare cycle. The start edge is taken on the third clk edge after rst_n
 earliest, and a start held high across reset is not an edge. range_hi follows the sampled range
 only while bias_en is high. The evaluation, from the accepted start edge to done, counts cycles of
 the 8 MHz clock. Outside it clk may run at up to 40 MHz, and the logic is timed for that with
-every input arriving up to 20 ns after a clk edge (flow/rp_logic.sdc). The macro bench takes reset,
-start and the readout at 40 MHz, which reads the 17 counts in 0.43 us instead of 2.1 us.
+every input arriving up to 20 ns after a clk edge (flow/rp_logic.sdc). The macro bench runs clk
+at 8 MHz throughout.
 
 ## Design
 
@@ -345,51 +352,54 @@ current benches start with the bias at its operating point and raise ring_en at 
 
 Every run that counts or times ring edges uses a step and method that a run at a quarter of its
 step confirmed within 0.2% on ring 8 at the typical corner (doc/failures.rst, "Step checks on
-the final slice"): in the low range trapezoidal integration with a trace of damping (xmu 0.49) at
-0.5 ns for the ratio and current benches and the block runs, and gear at 0.5 ns in the macro bench
-(within 0.18%), and in the high range trapezoidal integration with damping (xmu 0.45) at 0.12 ns
-everywhere (within 0.02%, and within 0.17% at the fast corner). Trapezoidal integration at the
-macro's 0.5 ns low-range cap once rejected a step after the logic had run past it, which voids the
-run. Where the cap sets the steps, the truncation check only throws steps away, so the macro bench
-and the high-range runs set trtol to 20. ngspice would take 1 in any circuit with XSPICE devices
-(`set xtrtol`), and at 7 a low-range mismatch chip rejected 16,532 of 54,857 steps. The spread
-bench places the reference, the mirror and the middle slice alone,
-because a stopped slice draws only leakage from vbn and vbp.
+the final slice"): trapezoidal integration with a trace of damping at 0.5 ns in the low range and
+at 0.05 ns in the high range for the block runs, in the ratio bench xmu 0.49 at 0.5 ns in the low
+range and xmu 0.45 with trtol 20 at 0.12 ns in the high range (within 0.02%), and in the macro
+bench gear at 0.5 ns in the low range (within 0.15%) and trapezoidal at 0.05 ns in the high range.
+Trapezoidal integration at the macro's 0.5 ns low-range cap once rejected a step after the logic
+had run past it, which voids the run, and at 0.05 ns it rejected at most 11 of 129,000 steps at
+any corner. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, and the macro
+bench sets it back to 7 (`set xtrtol=7`). The spread bench places the reference, the mirror and
+the middle slice alone, because a stopped slice draws only leakage from vbn and vbp.
 
-The figures below are ngspice's own timepoints and analysis time of each run in the CI run of
-.ci/run on a fresh clone with an empty HOME on 8 cores, which also had up to two other ngspice runs
-of the project beside it for its first 40 minutes. That run had about 20 processes at once on the
-8 cores, because the puf bench runs a chip a core beside signoff's own jobs, so ngspice's analysis
-time, which is elapsed time, overstates the CPU time of the deck and model runs by up to about
-two and a half times. The puf chips are timed by their own CPU time. Benches that run the array
+The table gives ngspice's own timepoints and analysis time of each run in the last CI run, and
+the model bench's CPU time, which it logs for each of its ngspice runs. That run's macro and model
+decks read the counts on a 40 MHz clock and took the high range at 0.12 ns with xmu 0.45 and
+trtol 20 (the low range of the macro bench at trtol 20 too), and both were withdrawn after it,
+because mismatch chips of function_typ stopped on a rejected step (doc/failures.rst). The decks
+in use are those of the run before, whose figures are given below the table. The run had 15 to 20
+processes at once on the 8 cores, so analysis time, which is elapsed time, runs at about twice the
+CPU time, and the CPU time itself is higher than on a quiet machine. Benches that run the array
 simulate the extracted netlist.
 
 | Bench | Runs in CI | Timepoints | Analysis time per run | In all |
 |---|---|---|---|---|
-| model, high-range macro run of the nominal chip, 8 cycles | 3 | 128,983 to 129,014 | 2545 to 2787 s | 8,067 s |
-| model, high-range block run from both enables, 3.2 us | 3 | 64,016 to 64,018 | 1953 to 2180 s | 6,272 s |
-| model, low-range macro run, 32 cycles | 3 | 25,425 to 26,690 | 1067 to 1276 s | 3,497 s |
-| model, low-range block run, 2.7 us | 3 | 5,599 to 6,066 | 190 to 279 s | 671 s |
-| macro, low range, 32 cycles, 2 mismatch chips (function_typ) | 2 | 58,540 to 60,558 | 2097 to 2138 s | 4,235 s |
-| current | 3 | 10,214 to 10,261 | 200 to 216 s | 632 s |
-| ratio, both ranges in one run (timepoints of the high range) | 3 | 12,015 | 278 to 371 s | 1,005 s |
-| settle | 1 | 10,215 | 179 s | 179 s |
-| spread, one run a seed | 40 | 1,528 to 1,616 | 3 to 6 s | 179 s |
-| powerdown | 1 | 7,587 | 92 s | 92 s |
-| startup | 3 | 4,048 to 4,051 | 23 to 34 s | 84 s |
-| puf, 40 mismatch chips of five conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | 597 a condition | 87.7 to 99.0 CPU s a chip | 3,699 CPU s of chips, 211 s of block runs, 292 CPU s of Icarus |
-| flow, OpenROAD on one thread | 1 | | 280 CPU s | 280 CPU s |
-| logic, four Icarus testbenches | 1 | | | about 20 s |
-| planted faults: start-up injector (startup at 3 corners), decoupling slip (model bench, low range at typ on the schematic), two logic faults (Icarus) | 6 | | | 661 s of wall time for the four |
-| rp_array configuration: DRC, LVS, extraction, current at typ, layout fault | 1 | | | about 3 minutes of wall time (its current bench 176 s) |
+| model, high-range macro run of the nominal chip, 8 cycles | 3 | 38,143 to 39,245 | 2,175 to 2,571 s (1,115 to 1,516 CPU s) | 3,923 CPU s |
+| model, high-range block run from both enables, 3.2 us | 3 | 26,682 to 27,754 | 1,943 to 2,375 s (836 to 1,238 CPU s) | 3,086 CPU s |
+| model, low-range macro run, 32 cycles (trtol 20) | 3 | 17,503 to 17,840 | 1,210 to 1,388 s (484 to 569 CPU s) | 1,569 CPU s |
+| model, low-range block run, 2.7 us | 3 | 5,599 to 6,066 | 286 to 420 s (130 to 176 CPU s) | 457 CPU s |
+| macro, low range, 32 cycles, 2 mismatch chips (function_typ, trtol 20) | 2 | 29,423 and 30,249 | 2,305 and 2,310 s | 4,615 s |
+| current | 3 | 10,214 to 10,261 | 291 to 355 s | 999 s |
+| ratio, both ranges in one run | 3 | 2,932 to 2,973 | 98 to 114 s | 316 s |
+| settle | 1 | 10,215 | 270 s | 270 s |
+| spread, one run a seed | 40 | 1,528 to 1,616 | 3 to 6 s | 189 s |
+| powerdown | 1 | 7,587 | 139 s | 139 s |
+| startup | 3 | 4,048 to 4,051 | 32 to 39 s | 105 s |
+| puf, 40 mismatch chips of five conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | 597 a condition | 131.5 to 163.6 CPU s a chip | about 5,900 CPU s of chips |
+| flow, OpenROAD on one thread | 1 | | 446 CPU s, 1,116 s of wall time | 446 CPU s |
 
-The whole of `.ci/run` took 335.5 CPU minutes and 68 minutes of wall time on 8 cores, as it printed
-at its end, against a budget of 190 CPU minutes (200 once the rest of the core is drawn) and 105
-minutes on two cores. The budget is missed and is listed in signoff/pending (ci_cost). The
-high-range runs of the model bench at the 0.05 ns cap that the step check needs are the longest
-single runs (129,000 timepoints a macro run), and the puf bench's 40 chips are the largest single
-item after the model bench. A run of `taskset -c 0,1 bash .ci/run` was not made: at 335.5 CPU
-minutes it would need at least 168 minutes on two cores.
+With the decks in use, the run before (335.5 CPU minutes and 68 minutes of wall time on 8 cores,
+as it printed) took, at each corner, 128,983 to 129,014 timepoints for the high-range macro run,
+64,016 to 64,018 for the high-range block run, 25,425 to 26,690 for the low-range macro run, and
+58,540 and 60,558 for the two function_typ chips, and its ratio bench 12,015 high-range
+timepoints a corner. The withdrawn decks cut the model bench's timepoints from about 675,000 to
+280,000 but its CPU time much less, because a step of 0.12 ns takes more Newton iterations than one
+of 0.05 ns (4.0 to 6.0 against 3.2 to 4.2 a timepoint in the block runs) and the idle timepoints
+that went were cheap. The last run printed no total, and its parts add up to roughly 300 CPU
+minutes under its load. With the ratio bench's cut alone, CI stays near 330 CPU minutes against a
+budget of 190 (200 once the rest of the core is drawn) and 105 minutes on two cores. The budget
+is missed and is listed in signoff/pending (ci_cost), and a run of `taskset -c 0,1 bash .ci/run`
+was not made.
 
 Runs outside CI:
 
