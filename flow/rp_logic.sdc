@@ -20,7 +20,7 @@ set_timing_derate -late -net_delay 1.05
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set inputs [get_ports {rst_n start range cycles[*] sel[*]}]
-# an input may change up to 20 ns after a clk edge at 40 MHz, as the testbench drives sel
+# an input may change up to 20 ns after a clk edge at 40 MHz
 set_input_delay {*}$outside -max 20 $inputs
 set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max 5 [all_outputs]

@@ -205,6 +205,12 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
+# exit code and CPU seconds of a finished child
+def reap(process):
+    _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("condition*.txt"):
@@ -226,8 +232,8 @@ def run_ngspice(folder, text):
             log.write(line)
             if DONE.match(line.rstrip("\n")):
                 marks.append(cpu_seconds(process.pid))
-        _, status, usage = os.wait4(process.pid, 0)
-    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, marks
+        code, cpu = reap(process)
+    return code, cpu, marks
 
 
 def condition_statistics(log_text, marks, count):

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -179,10 +178,10 @@ def ngspice(folder, name, text):
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except OSError as error:
             raise ModelError(f"cannot start ngspice ({error})")
-        _, status, usage = os.wait4(process.pid, 0)
-        log.write(f"CPU time of ngspice (seconds) = {usage.ru_utime + usage.ru_stime:.2f}\n")
+        code, cpu = chip.reap(process)
+        log.write(f"CPU time of ngspice (seconds) = {cpu:.2f}\n")
     try:
-        return chip.checked_log(folder, os.waitstatus_to_exitcode(status), f"{name}.log")
+        return chip.checked_log(folder, code, f"{name}.log")
     except chip.ChipError as error:
         raise ModelError(f"{name}: {error}")
 
