@@ -30,6 +30,8 @@ CI never runs:
 
 Every figure comes from the schematic, with the commands given, for example
 ``signoff sim signoff/crossings/rhoprint_crossings.toml startup --corner fast --at vdd=1.08 --schematic``.
+Every figure here was measured on an earlier reference and ring (163.3 nA at the typical corner,
+against 120.0 nA now) and has not been rerun on the present design.
 
 Reference and start-up
 ----------------------
@@ -155,10 +157,7 @@ figure holds for every ring.
      -
      - 8.06
 
-Every crossing stays inside the 6 to 14 of the hl_ratio row. Fast transistors at 1.08 V give
-30.5 MHz in the low range and about 358 MHz in the high range, so a high-range window of 96
-cycles can pass 4095 counts there, and sat reports it. The specified high-range window of 32
-cycles counts about 1,430 (schematic).
+Every crossing stays inside the 6 to 14 of the hl_ratio row.
 
 An earlier form of the ratio bench, which restarted the high range after the low-range window and
 used gear integration, stopped with 'timestep too small' at the fast corner on the schematic, at a

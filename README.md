@@ -143,7 +143,8 @@ A supply dip of VDDA to 0.6 V for 1 us with bias_en high is below the specified 
 startup bench runs it and reports it without a row (schematic, CI): the reference fell to 5.9 nA at the slow corner and came back within 5% 0.37 us after the supply
 returned (12.3 nA and 0.32 us at the typical corner, 111 nA and 0.41 us at the fast corner), so an
 evaluation that overlaps such a dip counts short, and the next one is correct. The crossings of
-process, passives, supply and temperature are in doc/crossings.rst.
+process, passives, supply and temperature are in doc/crossings.rst, measured on an earlier design
+and not rerun.
 
 ## Use
 
