@@ -497,7 +497,8 @@ Run cost
    * - Run
      - Cost
    * - Whole of `.ci/run` (CI)
-     - 335.5 CPU minutes, 68 minutes of wall time on 8 cores, against a budget of 190 CPU minutes
+     - 432.8 CPU minutes, 79.5 minutes of wall time on 8 cores (335.5 and 68 in an earlier run of
+       the same macro and model decks), against a budget of 190 CPU minutes
    * - Model bench, high-range macro run of the nominal chip, 8 cycles (CI)
      - 128,983 to 129,014 timepoints at each corner
    * - Model bench, high-range block run, 3.2 us (CI)

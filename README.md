@@ -397,8 +397,10 @@ timepoints a corner. The withdrawn decks cut the model bench's timepoints from a
 280,000 but its CPU time much less, because a step of 0.12 ns takes more Newton iterations than one
 of 0.05 ns (4.0 to 6.0 against 3.2 to 4.2 a timepoint in the block runs) and the idle timepoints
 that went were cheap. The last run printed no total, and its parts add up to roughly 300 CPU
-minutes under its load. With the ratio bench's cut alone, CI stays near 330 CPU minutes against a
-budget of 190 (200 once the rest of the core is drawn) and 105 minutes on two cores. The budget
+minutes under its load. A run of .ci/run on a fresh clone of the present code, with the decks in
+use and the ratio bench's cut, printed 432.8 CPU minutes and 79 minutes 32 s of wall time on 8
+cores, against a budget of 190 (200 once the rest of the core is drawn) and 105 minutes on two
+cores. The budget
 is missed and is listed in signoff/pending (ci_cost), and a run of `taskset -c 0,1 bash .ci/run`
 was not made.
 
