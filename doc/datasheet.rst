@@ -497,17 +497,18 @@ Run cost
    * - Run
      - Cost
    * - Whole of `.ci/run` (CI)
-     - 432.8 CPU minutes, 79.5 minutes of wall time on 8 cores (335.5 and 68 in an earlier run of
-       the same macro and model decks), against a budget of 190 CPU minutes
+     - 411.7 CPU minutes, 76.2 minutes of wall time on 8 cores (432.8 and 79.5 in the run before, of
+       the same circuits, benches and logic), against a budget of 190 CPU minutes
    * - Model bench, high-range macro run of the nominal chip, 8 cycles (CI)
      - 128,983 to 129,014 timepoints at each corner
    * - Model bench, high-range block run, 3.2 us (CI)
      - 64,016 to 64,018 timepoints at each corner
    * - Puf bench, 40 chips (CI)
-     - 87.7 to 99.0 CPU s a chip (131.5 to 163.6 in the last CI run, beside 15 to 20 other processes)
+     - 111.6 to 137.5 CPU s a chip, 8 chips at once beside other benches
    * - Flow bench (OpenROAD, one thread, CI)
-     - 446 CPU s
+     - 398 CPU s
    * - `make mc SEEDS=4 RANGE=low`
      - 87.7 to 95.1 CPU s a chip over five conditions, 597 timepoints a condition (earlier run)
 
-The README lists every bench with its timepoints and analysis time in the CI runs.
+The README lists every bench with its timepoints and analysis time in the CI run of 411.7 CPU
+minutes.

@@ -38,14 +38,10 @@ bench that places rp_array simulates its extracted netlist, with the bias, the m
 standard cells as schematics. The spread bench and the chip bench of `make mc` and `make puf`
 place rp_ring themselves and stay schematic. Figures name the run that made them: CI is
 `signoff run` in a run of .ci/run on a fresh clone with an empty HOME on 8 cores, and a single
-bench is `signoff sim signoff/rhoprint.toml BENCH --corner CORNER`. Two CI runs stand behind the
-table. The model and macro benches' figures (function_typ, function, model_agreement and both
-frequency rows) and the planted faults come from the CI run that printed 335.5 CPU minutes, whose
-macro and model decks are in use again. The hl_ratio and logic slack figures come from the last CI
-run, which ran a 40 MHz readout clock and a 0.12 ns high-range step in the macro and model benches
-(Benches and CPU cost). That run passed every other row with the same figures as the first, failed
-function_typ on a rejected step and stopped there. rp_array's configuration passed alone on the
-final code (`signoff run signoff/rp_array.toml`).
+bench is `signoff sim signoff/rhoprint.toml BENCH --corner CORNER`. Every figure marked CI in this
+file comes from the CI run of the present code that printed 411.7 CPU minutes
+(Benches and CPU cost), in which both configurations, rhoprint and rp_array, printed SIGNOFF PASS
+and the four planted faults of rhoprint and the one of rp_array were caught.
 
 | Row | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
@@ -363,46 +359,35 @@ any corner. ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices,
 bench sets it back to 7 (`set xtrtol=7`). The spread bench places the reference, the mirror and
 the middle slice alone, because a stopped slice draws only leakage from vbn and vbp.
 
-The table gives ngspice's own timepoints and analysis time of each run in the last CI run, and
-the model bench's CPU time, which it logs for each of its ngspice runs. That run's macro and model
-decks read the counts on a 40 MHz clock and took the high range at 0.12 ns with xmu 0.45 and
-trtol 20 (the low range of the macro bench at trtol 20 too), and both were withdrawn after it,
-because mismatch chips of function_typ stopped on a rejected step (doc/failures.rst). The decks
-in use are those of the run before, whose figures are given below the table. The run had 15 to 20
-processes at once on the 8 cores, so analysis time, which is elapsed time, runs at about twice the
-CPU time, and the CPU time itself is higher than on a quiet machine. Benches that run the array
-simulate the extracted netlist.
+The table gives ngspice's own timepoints and analysis time of each run, and the CPU time that the
+model and puf benches log for each of their ngspice runs, in the CI run that printed 411.7 CPU
+minutes and 76 minutes 11 s of wall time on 8 cores, a run of .ci/run on a fresh clone of the
+present code. Benches ran side by side on the 8 cores and the puf bench ran 8 chips at once, so
+analysis time, which is elapsed time, runs above the CPU time. Benches that run the array simulate
+the extracted netlist.
 
 | Bench | Runs in CI | Timepoints | Analysis time per run | In all |
 |---|---|---|---|---|
-| model, high-range macro run of the nominal chip, 8 cycles | 3 | 38,143 to 39,245 | 2,175 to 2,571 s (1,115 to 1,516 CPU s) | 3,923 CPU s |
-| model, high-range block run from both enables, 3.2 us | 3 | 26,682 to 27,754 | 1,943 to 2,375 s (836 to 1,238 CPU s) | 3,086 CPU s |
-| model, low-range macro run, 32 cycles (trtol 20) | 3 | 17,503 to 17,840 | 1,210 to 1,388 s (484 to 569 CPU s) | 1,569 CPU s |
-| model, low-range block run, 2.7 us | 3 | 5,599 to 6,066 | 286 to 420 s (130 to 176 CPU s) | 457 CPU s |
-| macro, low range, 32 cycles, 2 mismatch chips (function_typ, trtol 20) | 2 | 29,423 and 30,249 | 2,305 and 2,310 s | 4,615 s |
-| current | 3 | 10,214 to 10,261 | 291 to 355 s | 999 s |
-| ratio, both ranges in one run | 3 | 2,932 to 2,973 | 98 to 114 s | 316 s |
-| settle | 1 | 10,215 | 270 s | 270 s |
-| spread, one run a seed | 40 | 1,528 to 1,616 | 3 to 6 s | 189 s |
-| powerdown | 1 | 7,587 | 139 s | 139 s |
-| startup | 3 | 4,048 to 4,051 | 32 to 39 s | 105 s |
-| puf, 40 mismatch chips of five conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | 597 a condition | 131.5 to 163.6 CPU s a chip | about 5,900 CPU s of chips |
-| flow, OpenROAD on one thread | 1 | | 446 CPU s, 1,116 s of wall time | 446 CPU s |
+| model, high-range macro run of the nominal chip, 8 cycles | 3 | 128,983 to 129,014 | 2,939 to 3,262 s (2,001 to 2,342 CPU s) | 6,536 CPU s |
+| model, high-range block run from both enables, 3.2 us | 3 | 64,016 to 64,018 | 2,263 to 2,548 s (1,221 to 1,541 CPU s) | 4,217 CPU s |
+| model, low-range macro run, 32 cycles | 3 | 25,425 to 26,690 | 1,315 to 1,488 s (541 to 623 CPU s) | 1,738 CPU s |
+| model, low-range block run, 2.7 us | 3 | 5,599 to 6,066 | 206 to 347 s (102 to 146 CPU s) | 367 CPU s |
+| macro, low range, 32 cycles, 2 mismatch chips (function_typ) | 2 | 58,540 and 60,558 | 2,420 and 2,522 s | 4,942 s |
+| current | 3 | 10,214 to 10,261 | 205 to 260 s | 724 s |
+| ratio, both ranges in one run | 3 | 2,932 to 2,973 | 66 to 83 s | 230 s |
+| settle | 1 | 10,215 | 173 s | 173 s |
+| spread, one run a seed | 40 | 1,528 to 1,616 | 3 to 6 s | 138 s |
+| powerdown | 1 | 7,587 | 102 s | 102 s |
+| startup | 3 | 4,048 to 4,051 | 29 to 32 s | 91 s |
+| puf, a low-range block run of the nominal schematic chip, 40 mismatch chips of five conditions on the schematic, then 200 evaluations of the model in Icarus | 1 | 5,870 for the block run, 597 a condition | 118.6 CPU s for the block run, 111.6 to 137.5 CPU s a chip | 4,993 CPU s |
+| flow, OpenROAD on one thread | 1 | | 398 CPU s, 997 s of wall time | 398 CPU s |
+| planted faults (two logic benches, the startup bench at three corners, a low-range block and macro run of the model bench) | 4 | 4,043 to 4,050 in the startup runs, 5,488 and 22,346 in the model runs | 60.9 and 331.4 CPU s in the model runs | 704 s of wall time for the stage |
 
-With the decks in use, the run before (335.5 CPU minutes and 68 minutes of wall time on 8 cores,
-as it printed) took, at each corner, 128,983 to 129,014 timepoints for the high-range macro run,
-64,016 to 64,018 for the high-range block run, 25,425 to 26,690 for the low-range macro run, and
-58,540 and 60,558 for the two function_typ chips, and its ratio bench 12,015 high-range
-timepoints a corner. The withdrawn decks cut the model bench's timepoints from about 675,000 to
-280,000 but its CPU time much less, because a step of 0.12 ns takes more Newton iterations than one
-of 0.05 ns (4.0 to 6.0 against 3.2 to 4.2 a timepoint in the block runs) and the idle timepoints
-that went were cheap. The last run printed no total, and its parts add up to roughly 300 CPU
-minutes under its load. A run of .ci/run on a fresh clone of the present code, with the decks in
-use and the ratio bench's cut, printed 432.8 CPU minutes and 79 minutes 32 s of wall time on 8
-cores, against a budget of 190 (200 once the rest of the core is drawn) and 105 minutes on two
-cores. The budget
-is missed and is listed in signoff/pending (ci_cost), and a run of `taskset -c 0,1 bash .ci/run`
-was not made.
+The run before, of the same code but for the documents and the pending list, printed 432.8 CPU
+minutes and 79 minutes 32 s. Both are against a budget of 190 CPU minutes (200 once the rest of
+the core is drawn) and 105 minutes on two cores. The budget is missed and is listed in
+signoff/pending (ci_cost) with the attempts made to meet it, and a run of
+`taskset -c 0,1 bash .ci/run` was not made.
 
 Runs outside CI:
 
